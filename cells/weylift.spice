@@ -1,0 +1,21 @@
+.subckt weylift IN TRIM0 TRIM1 TRIM2 OUT VDD VDDL VPP VSS
+
+* input and trim translators
+xinput IN inh inhb VDD VDDL VSS weylift_translator
+xtrim0 TRIM0 trimh0 trimb0 VDD VDDL VSS weylift_translator
+xtrim1 TRIM1 trimh1 trimb1 VDD VDDL VSS weylift_translator
+xtrim2 TRIM2 trimh2 trimb2 VDD VDDL VSS weylift_translator
+
+* sequencing
+xdeadtime inh inhb vgn1 pon gn3 VDDL VSS weylift_deadtime
+xoneshot pon vgn1 vgn2 hold VDDL VSS weylift_oneshot
+
+* high side
+xlevelup vgn1 vgn2 hold trimh0 trimh1 trimh2 gp6 VPP VDDL VSS weylift_levelup
+xoutpair gp6 gn3 OUT VPP VSS weylift_outpair
+
+* routing estimates between blocks
+cwire_pon pon VSS 10f
+cwire_vgn1 vgn1 VSS 20f
+cwire_gn3 gn3 VSS 20f
+.ends

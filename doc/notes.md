@@ -1,0 +1,23 @@
+# Design notes
+
+Each entry is a failure met while building the circuit, with its cause and the fix now in the cells or benches.
+
+## Rising-edge feedthrough with a 1 pF C1
+
+With C1 at 1 pF (two-thirds of the plan's 1.4 pF node), the core bench showed VPP minus Vgp6 reaching 5.3 to 6.1 V at the end of VGN2 and settling 2.3 V lower once OUT had risen. The drift region of the g5v0d10v5 PMOS gives M6 an effective gate-drain capacitance near 0.3 to 0.45 pF in triode, far above the thin-oxide estimate, so the feedthrough term Cgd/(C1+Cgd) was about 0.25. C1 is now two 27 um MIM units (about 3 pF), and the leg current is removed over a longer VGN2 so that OUT rises while the legs still conduct, which keeps the transient peak close to the settled level.
+
+## Long-channel trim units
+
+Units of 5 um by two 20 um limiters in series set about 80 uA, but their channel charge kept flowing out of gp6 for about 30 ns after VGN2 ended, so the removed charge overshot by more than 1 V and depended on the code. The unit is now a 1 um by 8 um limiter over a 1 um by 0.5 um switch, whose transit time is well under 1 ns. Its width is below the plan's 5 um unit width. The limiter's area still puts its current mismatch near 0.2%, well inside one trim step.
+
+## M5 slow release
+
+After VGN1 ended, the M4 diode alone took microseconds to bring gp4 back to VPP, and M5, sixteen times M4, kept pulling gp6 up by about 0.8 V within 10 us. A small PMOS with its gate on gp6 now pulls gp4 to VPP as soon as gp6 falls. It is long enough that M1 still overpowers it at the start of the falling edge.
+
+## Static current from a wrong operating point
+
+In tb_static, the second code's run after `reset` started from an operating point with both output devices on, and read 5.4 mA. Every bench now ramps VDD, VDDL and VPP from zero over 10 us, so no run depends on which solution the operating point finds.
+
+## Translator output floating without VDD
+
+A first translator buffered YB from the cross-coupled node that only the VDD-side pull-down drives. With VDD absent that node sat near 2 V and YB read 4.2 V. YB is now buffered from Y, and the cross-coupled PMOS are skewed 4 to 1 so that Y powers up low.
