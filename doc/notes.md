@@ -21,3 +21,11 @@ In tb_static, the second code's run after `reset` started from an operating poin
 ## Translator output floating without VDD
 
 A first translator buffered YB from the cross-coupled node that only the VDD-side pull-down drives. With VDD absent that node sat near 2 V and YB read 4.2 V. YB is now buffered from Y, and the cross-coupled PMOS are skewed 4 to 1 so that Y powers up low.
+
+## Time-step error at the end of VGN2
+
+VGN2 ends when the meter node, discharged as a slow linear ramp, crosses its trip point. With ngspice's default tolerance the steps grew so long on that ramp that the end of VGN2 moved by up to 1.4 ns from one code to the next, and tb_glitch read a gp6 level 0.6 V away from the same circuit at a 0.5 ns step. Every bench that runs the one-shot now sets reltol to 1e-4, which holds VGN2 to within 0.05 ns of the fine-step result.
+
+## Meter reset after a short low pulse
+
+A low input pulse of 2 to 5 ns leaves the dead-time block only a few nanoseconds between sequences. The 0.42 um meter reset could not recharge the meter's MOS capacitor in that time, so the next VGN2 tripped early and gp6 settled up to 0.9 V short of its trimmed level. The reset and its charge-cancelling dummy are now 2 um wide.
