@@ -3,7 +3,7 @@ BENCH ?= trimmed_part
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps signoff test sim lock clean
+.PHONY: all deps signoff test sim long-hold plots lock clean
 
 all: signoff
 
@@ -18,6 +18,14 @@ test: deps
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+long-hold:
+	for corner in tt slow fast; do signoff sim benches/long_hold.toml tb_long_hold --corner $$corner --at vpp=9,10 --out build/long_hold/$$corner; done
+
+plots:
+	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/results_table.py
 
 lock:
 	signoff lock

@@ -80,7 +80,7 @@ xstart_n start start_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as
 xmeter_reset meter start VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dummy takes back the charge that the reset injects as it turns off, which would lift the meter above VDDL
 xmeter_dummy meter start_b meter VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmeter_switch meter VGN2 meter_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeter_switch meter VGN2 meter_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the legs' device and gate drive, so the meter current tracks the leg current
 xmeter_limit meter_tail VDDL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sets tau2 near 14 ns, the time for the trimmed charge at about 70 uA a unit

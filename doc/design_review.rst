@@ -19,12 +19,12 @@ Plan review
      - M6 drain leakage dominates the static current
      - tb_static (each device's share, M6 first), tb_m6_leakage
      - serious
-     - M6 stays at 40 um. At the fast corner and VPP 9 V it leaks 70.7 nA alone, above its 65 nA budget, while the whole macro draws 76 nA with IN low, inside the 100 nA limit.
+     - M6 stays at 40 um. At the fast corner and VPP 9 V it leaks 70.7 nA alone, above its 65 nA budget, while the whole macro draws 72 nA with IN low, inside the 100 nA limit. A 36 um M6 met the share but lost the slow trim.
    * - 2
      - No rail-gated device makes a 30 nA hold leg, and leg leakage pulls gp6 down
-     - tb_static, tb_glitch (gp6 2 us after each pulse)
+     - tb_static, tb_glitch (gp6 2 us after each pulse), make long-hold
      - serious
-     - Leakage-referenced hold leg of twelve off leg switches and a cascode on every pull-down. The 50 ms IN-low hold at VPP 9 and 10 V is not built yet.
+     - A switched hold leg of off leg switches, and twelve disabled leg units on gp4 whose drain leakage follows the legs' own. In the 50 ms IN-low hold the gate drive stays within 2 mV of zero at every corner and VPP 9 and 10 V.
    * - 3
      - The charge budget left out M5 fighting the legs
      - trimmed_part (overhead_pct)
@@ -32,9 +32,9 @@ Plan review
      - VGN2 starts after VGN1 has ended, so M5 and the legs never conduct together by design. The safe-region sweep of C1 and T7 is not built yet.
    * - 4
      - A long OUT-high hold could end in overstress
-     - trimmed_part (stress_v over the 200 us hold)
+     - trimmed_part (stress_v over the 200 us hold), make long-hold
      - serious
-     - The 200 us hold is measured at every corner. The 50 ms long-hold target is not built yet.
+     - Longer leg switches and a 40 um off PMOS keeper make the net leakage a pull-up at the fast corner and near zero at tt. At the slow corner a pull-down of about 1 pA remains, which is still open.
    * - 5
      - Short input pulses could start a sequence inside another
      - tb_glitch

@@ -29,3 +29,15 @@ VGN2 ends when the meter node, discharged as a slow linear ramp, crosses its tri
 ## Meter reset after a short low pulse
 
 A low input pulse of 2 to 5 ns leaves the dead-time block only a few nanoseconds between sequences. The 0.42 um meter reset could not recharge the meter's MOS capacitor in that time, so the next VGN2 tripped early and gp6 settled up to 0.9 V short of its trimmed level. The reset and its charge-cancelling dummy are now 2 um wide.
+
+## Narrower M6 against its leakage share
+
+M6 at 40 um leaks 70.7 nA at the fast corner, above the plan's 65 nA share. A 36 um M6 leaked 63.6 nA, but the trim then rejected the slow part (no code reached 150 mV, 240.8 mV at code 0 and not enough range above it), and the fast part at code 3 reached 5.13 V of gate stress at VPP 9 V. M6 stays at 40 um, and the share stays open while the whole static row is met.
+
+## Long OUT-high hold pulled gp6 down
+
+The 50 ms OUT-high hold (`make long-hold`) first showed gp6 falling by 1.6 V at the fast corner, which is the overstress case of the plan review. Two causes added up. The leg switches, 0.5 um long, leaked about 100 pA from gp6 at 70 C, and the release PMOS keeps M5 fully off in that state, so nothing pulled back. The switches are now 2 um long, and a 40 um off PMOS from VPP to gp6 supplies a small pull-up. At 0 C the bench still showed a pull-down, which turned out to be ngspice's gmin of 1e-12 S across every junction, about 4 pA for each drain on gp6. The long-hold bench sets gmin to 1e-15, and with it the hold drifts by -0.59 V (fast, M6 weakening), -0.004 V (tt) and +0.013 V (slow) over 50 ms.
+
+## Hold leg too weak at 0 C without gmin
+
+With gmin at 1e-15 S, the IN-low hold at the slow corner let gp6 sag 0.72 V below VPP and drew 274 nA, because the hold reference, biased near 4 V, leaks far less than the disabled trim units whose drains sit at VPP with their gates low. Twelve copies of a disabled leg unit now hang on gp4 with their drains near VPP, so their gate-induced leakage tracks the legs' own, and the slow IN-low hold holds gp6 within 2 mV of VPP.
