@@ -62,7 +62,7 @@ xreference_14 hold_source VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.
 xreference_15 hold_source VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * matched hold reference
-* twelve copies of a disabled leg unit with their drains near VPP, so their drain leakage, gate-induced at 0 C, follows the legs' own and M5 holds gp6 with k times it
+* twelve copies of a disabled leg unit with their drains near VPP, so their drain leakage follows the legs' own at every temperature and M5 holds gp6 with k times it
 xmatch_limit_0 gp4 VSS match_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmatch_switch_0 match_0 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmatch_limit_1 gp4 VSS match_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -40,4 +40,4 @@ The 50 ms OUT-high hold (`make long-hold`) first showed gp6 falling by 1.6 V at 
 
 ## Hold leg too weak at 0 C without gmin
 
-With gmin at 1e-15 S, the IN-low hold at the slow corner let gp6 sag 0.72 V below VPP and drew 274 nA, because the hold reference, biased near 4 V, leaks far less than the disabled trim units whose drains sit at VPP with their gates low. Twelve copies of a disabled leg unit now hang on gp4 with their drains near VPP, so their gate-induced leakage tracks the legs' own, and the slow IN-low hold holds gp6 within 2 mV of VPP.
+With gmin at 1e-15 S, the IN-low hold at the slow corner let gp6 sag 0.72 V below VPP and drew 274 nA, because the hold reference, biased near 4 V, leaks far less than the disabled trim units whose drains sit at VPP with their gates low. Twelve copies of a disabled leg unit now hang on gp4 with their drains near VPP, so their drain leakage tracks the legs' own, and the slow IN-low hold holds gp6 within 2 mV of VPP.
