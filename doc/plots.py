@@ -33,7 +33,7 @@ def drop_against_code():
 
 def edges_at_typical():
     data = bench.load(RUNS / "tt_vpp_9" / "measure_wave.txt")
-    start, stop = bench.CYCLE_RISES[1] - 0.05e-6, bench.CYCLE_RISES[1] + 0.1e-6
+    start = bench.CYCLE_RISES[1] - 0.05e-6
     fall_start = bench.CYCLE_RISES[1] + bench.PERIOD / 2 - 0.05e-6
     figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=100, sharey=True)
     for axis, first in zip(axes, (start, fall_start)):

@@ -53,7 +53,7 @@ def test_pick_file_holds_code_and_reject(tmp_path):
     assert "Values:\n 0\t5\n\t1\n" in text
 
 
-def edge_waveform(rise_delay, fall_delay, missing=None):
+def edge_data(rise_delay, fall_delay, missing=None):
     time, source, target = [0.0], [0.0], [0.0]
     rise_delays = rise_delay if isinstance(rise_delay, list) else [rise_delay] * 3
     fall_delays = fall_delay if isinstance(fall_delay, list) else [fall_delay] * 3
@@ -70,11 +70,6 @@ def edge_waveform(rise_delay, fall_delay, missing=None):
     time.append(bench.HOLD_RISE)
     source.append(0.0)
     target.append(0.0)
-    return time, source, target
-
-
-def edge_data(rise_delay, fall_delay, missing=None):
-    time, source, target = edge_waveform(rise_delay, fall_delay, missing)
     return {"time": time, "in": source, "out": target}
 
 
@@ -96,11 +91,11 @@ def test_delays_are_not_swapped(supply):
     assert rise < fall
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_cycle_in_either_order(supply, order):
-    rises = [0.0, 15 * NS, 25 * NS][::order] if order == 1 else [0.0, 25 * NS, 15 * NS]
-    falls = [0.0, 6 * NS, 9 * NS] if order == 1 else [0.0, 9 * NS, 6 * NS]
-    rises[0], falls[0] = 5 * NS, 5 * NS
+@pytest.mark.parametrize(
+    "rises, falls",
+    [([5 * NS, 15 * NS, 25 * NS], [5 * NS, 6 * NS, 9 * NS]), ([5 * NS, 25 * NS, 15 * NS], [5 * NS, 9 * NS, 6 * NS])],
+)
+def test_worst_cycle_in_either_order(supply, rises, falls):
     rise, fall, _ = bench.edge_figures(edge_data(rises, falls), VPP)
     assert rise == pytest.approx(25.5 * NS, rel=1e-6)
     assert fall == pytest.approx(9.5 * NS, rel=1e-6)

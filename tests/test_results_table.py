@@ -1,0 +1,39 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import results_table as table
+
+
+@pytest.mark.parametrize("values", [[150.0, 240.0, 90.0], [90.0, 240.0, 150.0]])
+def test_worst_of_a_max_row_in_either_order(values):
+    row = {"max": 250}
+    assert table.worst(values, row) == 240.0
+    assert table.status(values, row) == "met"
+
+
+@pytest.mark.parametrize("values", [[4.0, 3.0, 4.0], [4.0, 4.0, 3.0]])
+def test_worst_of_a_min_row_in_either_order(values):
+    row = {"min": 4}
+    assert table.worst(values, row) == 3.0
+    assert table.status(values, row) == "missed"
+
+
+def test_a_value_at_the_limit_is_met():
+    assert table.status([250.0], {"max": 250}) == "met"
+    assert table.status([250.1], {"max": 250}) == "missed"
+
+
+def test_corner_outside_the_row_and_missing_values():
+    row = {"max": 60, "corners": ["slow"]}
+    assert table.cell([], row, "tt") == "not in row"
+    assert table.cell([], row, "slow") == "not run"
+    assert table.status([], row) == "not measured"
+
+
+def test_printed_row_shows_its_spread():
+    assert table.cell([3.0, 1.0, 2.0], {}, "tt") == "1 to 3"
