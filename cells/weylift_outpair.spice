@@ -1,9 +1,9 @@
 .subckt weylift_outpair GP6 GN3 OUT VPP VSS
 
 * output PMOS M6
-* 40 um gives 150 mV at 1 mA with about 4 V of gate drive, and its drain leakage takes 65 nA of the 100 nA
-xm6a OUT GP6 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm6b OUT GP6 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The 0.6 um length bin has a third of the 0.5 um bin's drain leakage and more drive, so two 30 um fingers leak 54 nA and give 150 mV at 1 mA with 3.1 to 3.4 V of gate drive at 27 C
+xm6a OUT GP6 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.6 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xm6b OUT GP6 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * output NMOS M3
 * 1 um length cuts the off current at VPP tenfold, and the 2 kOhm load hides its resistance
