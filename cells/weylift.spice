@@ -8,14 +8,21 @@ xtrim2 TRIM2 trimh2 trimb2 VDD VDDL VSS weylift_translator
 
 * sequencing
 xdeadtime inh inhb vgn1 pon gn3 VDDL VSS weylift_deadtime
-xoneshot pon vgn1 vgn2 hold VDDL VSS weylift_oneshot
+xoneshot pon trimh0 trimh1 trimh2 meter vgn1 vgn2 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter VDD VDDL VSS weylift_oneshot
 
 * high side
-xlevelup vgn1 vgn2 hold trimh0 trimh1 trimh2 gp6 VPP VDDL VSS weylift_levelup
+xlevelup vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter meter gp6 VPP VDDL VSS weylift_levelup
 xoutpair gp6 gn3 OUT VPP VSS weylift_outpair
 
 * routing estimates between blocks
 cwire_pon pon VSS 10f
 cwire_vgn1 vgn1 VSS 20f
 cwire_gn3 gn3 VSS 20f
+cwire_lines_base line_base VSS 20f
+cwire_line_trim0 line_trim0 VSS 5f
+cwire_line_trim1 line_trim1 VSS 5f
+cwire_line_trim2 line_trim2 VSS 10f
+cwire_line_meter line_meter VSS 5f
+cwire_meter meter VSS 5f
+cwire_kick kick VSS 10f
 .ends

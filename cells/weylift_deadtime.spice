@@ -8,8 +8,10 @@ xgn3_nor_n2 gn3_nor pon_delayed VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 a
 xgn3_buffer_n gn3_b gn3_nor VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgn3_buffer_p gn3_b gn3_nor VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * sized for M3's gate and Miller charge
-xgn3_driver_n GN3 gn3_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgn3_driver_p GN3 gn3_b VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* An output that rests exactly on VDDL is lifted above it by the charge that its own falling edge injects, which exceeds M3's 5.5 V gate rating at VDDL 5.5 V. The driver pulls up from a follower a threshold below VDDL instead.
+xheadroom VDDL VDDL headroom VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgn3_driver_n GN3 gn3_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgn3_driver_p GN3 gn3_b headroom VDDL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * PON, rises with INH high, delayed GN3 low and VGN1 low
 * three wide pmos in series still give an edge under 1 ns into 30 fF
@@ -48,7 +50,7 @@ xgn3_sharpen3_p gn3_delayed gn3_sharp2 VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=
 xpon_starve pon_starved VSS VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpon_switch_p pon_ramp PON pon_starved VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpon_switch_n pon_ramp PON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpon_ramp_cap VSS pon_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=3.2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpon_ramp_cap VSS pon_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one inverter here, since the GN3 nor and buffer follow
 xpon_sharpen_n pon_delayed pon_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpon_sharpen_p pon_delayed pon_ramp VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

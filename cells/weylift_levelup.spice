@@ -1,4 +1,4 @@
-.subckt weylift_levelup VGN1 VGN2 HOLD TRIMH0 TRIMH1 TRIMH2 GP6 VPP VDDL VSS
+.subckt weylift_levelup VGN1 KICK HOLD LINE_BASE LINE_TRIM0 LINE_TRIM1 LINE_TRIM2 LINE_METER METER GP6 VPP VDDL VSS c1_side=27
 
 * restore path
 * the cascode is also the limiter, about 300 uA at tt, so M4 stays under 4.5 V gate-source
@@ -8,10 +8,10 @@ xm1 restore VGN1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 
 * diode unit, M5 is sixteen of it
 xm4 gp4 gp4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * release
-* gp6 itself pulls gp4 to VPP once it falls, because the M4 diode alone leaves M5 conducting for microseconds
+* gp6 itself holds gp4 at VPP once it falls, because the M4 diode alone leaves M5 conducting for microseconds
 * long enough that M1 still overpowers it at the start of the falling edge
 xrelease gp4 GP6 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* k of 16 gives about 5 mA to return gp6 within tau1
+* k of 16 gives about 5 mA to return gp6 within the falling VGN1
 xm5_0 GP6 gp4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5_1 GP6 gp4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5_2 GP6 gp4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -29,21 +29,26 @@ xm5_13 GP6 gp4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 xm5_14 GP6 gp4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5_15 GP6 gp4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* kick
+* The end of the rising VGN1 lifts gp4 to VPP through this capacitor, so M5 is off before the legs start; nothing on the VPP side can, since gp6 is still at VPP and the release is off.
+* top plate on gp4, so the bottom plate's substrate capacitance loads the driven KICK
+xkick gp4 KICK sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
 * leakage keeper
 * 40 um of off PMOS, whose leakage outweighs the legs' in the OUT-high state, so a long hold ends with M6 weakening, not with more stress
 xkeeper_0 GP6 VPP VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xkeeper_1 GP6 VPP VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * gate hold capacitor C1
-* 3 pF keeps the rising-edge feedthrough through the drift-region Cgd of M6 near 0.8 V at VPP 9 V
+* 3 pF keeps the rising-edge feedthrough through the drift-region Cgd of M6 below 1 V at VPP 9 V
 * top plates on gp6 keep the bottom plates' substrate capacitance on the quiet VPP
-xc1a GP6 VPP sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xc1b GP6 VPP sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xc1a GP6 VPP sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+xc1b GP6 VPP sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
 
 * hold leg
 xcascode_hold gp4 VDDL hold_drain VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswitch_hold hold_drain HOLD hold_source VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sixteen off leg switches, more than ten times the legs' switch width over k, so M5 holds ten times their leakage
+* sixteen off switches set a leakage-sized hold current
 xreference_0 hold_source VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreference_1 hold_source VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreference_2 hold_source VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,77 +67,96 @@ xreference_14 hold_source VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.
 xreference_15 hold_source VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * matched hold reference
-* twelve copies of a disabled leg unit with their drains near VPP, so their drain leakage follows the legs' own at every temperature and M5 holds gp6 with k times it
-xmatch_limit_0 gp4 VSS match_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_switch_0 match_0 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_limit_1 gp4 VSS match_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_switch_1 match_1 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_limit_2 gp4 VSS match_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_switch_2 match_2 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_limit_3 gp4 VSS match_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_switch_3 match_3 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_limit_4 gp4 VSS match_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_switch_4 match_4 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_limit_5 gp4 VSS match_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_switch_5 match_5 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_limit_6 gp4 VSS match_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_switch_6 match_6 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_limit_7 gp4 VSS match_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_switch_7 match_7 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_limit_8 gp4 VSS match_8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_switch_8 match_8 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_limit_9 gp4 VSS match_9 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_switch_9 match_9 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_limit_10 gp4 VSS match_10 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_switch_10 match_10 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_limit_11 gp4 VSS match_11 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmatch_switch_11 match_11 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fifteen copies of a disabled leg unit with their drains near VPP, so their leakage follows the legs' own at every temperature and M5 holds gp6 with sixteen times it
+xmatch_cascode_0 gp4 VDDL match_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_0 match_0 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_1 gp4 VDDL match_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_1 match_1 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_2 gp4 VDDL match_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_2 match_2 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_3 gp4 VDDL match_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_3 match_3 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_4 gp4 VDDL match_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_4 match_4 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_5 gp4 VDDL match_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_5 match_5 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_6 gp4 VDDL match_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_6 match_6 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_7 gp4 VDDL match_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_7 match_7 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_8 gp4 VDDL match_8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_8 match_8 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_9 gp4 VDDL match_9 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_9 match_9 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_10 gp4 VDDL match_10 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_10 match_10 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_11 gp4 VDDL match_11 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_11 match_11 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_12 gp4 VDDL match_12 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_12 match_12 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_13 gp4 VDDL match_13 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_13 match_13 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_cascode_14 gp4 VDDL match_14 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmatch_limit_14 match_14 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* leg units
+* Each unit is a limiter, about 65 uA at tt with its gate line at VDD, under a cascode on VDDL that keeps its drain near 3.5 V. The line is pulsed, so the limiter stays saturated down to gp6 of about 1.2 V and no leg node refills from gp6 after the pulse. Above about 5 V of drain-source voltage impact ionisation adds current that the meter would not see.
 * base leg M2
-* each unit is a limiter, about 70 uA with its gate on VDDL, that also serves as the switch's cascode
-* a 1 um width keeps the channel transit under 1 ns, where 5 um by 40 um units left a 30 ns discharge tail
-xlimit_base0 GP6 VDDL leg_base0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_base0 leg_base0 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_base1 GP6 VDDL leg_base1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_base1 leg_base1 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_base2 GP6 VDDL leg_base2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_base2 leg_base2 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_base3 GP6 VDDL leg_base3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_base3 leg_base3 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_base4 GP6 VDDL leg_base4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_base4 leg_base4 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_base5 GP6 VDDL leg_base5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_base5 leg_base5 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_base6 GP6 VDDL leg_base6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_base6 leg_base6 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_base7 GP6 VDDL leg_base7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_base7 leg_base7 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_base8 GP6 VDDL leg_base8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_base8 leg_base8 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_base9 GP6 VDDL leg_base9 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_base9 leg_base9 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_base10 GP6 VDDL leg_base10 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_base10 leg_base10 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
+xcascode_base0 GP6 VDDL leg_base0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base0 leg_base0 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base1 GP6 VDDL leg_base1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base1 leg_base1 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base2 GP6 VDDL leg_base2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base2 leg_base2 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base3 GP6 VDDL leg_base3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base3 leg_base3 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base4 GP6 VDDL leg_base4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base4 leg_base4 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base5 GP6 VDDL leg_base5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base5 leg_base5 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base6 GP6 VDDL leg_base6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base6 leg_base6 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base7 GP6 VDDL leg_base7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base7 leg_base7 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base8 GP6 VDDL leg_base8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base8 leg_base8 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base9 GP6 VDDL leg_base9 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base9 leg_base9 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base10 GP6 VDDL leg_base10 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base10 leg_base10 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base11 GP6 VDDL leg_base11 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base11 leg_base11 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base12 GP6 VDDL leg_base12 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base12 leg_base12 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base13 GP6 VDDL leg_base13 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base13 leg_base13 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base14 GP6 VDDL leg_base14 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base14 leg_base14 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_base15 GP6 VDDL leg_base15 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_base15 leg_base15 LINE_BASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * trim legs of 1, 2 and 4 units
-* the enable sits on the limiter gate, so a disabled unit is a cascode with its gate low
-xlimit_trim0 GP6 TRIMH0 leg_trim0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_trim0 leg_trim0 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_trim1_0 GP6 TRIMH1 leg_trim1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_trim1_0 leg_trim1_0 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_trim1_1 GP6 TRIMH1 leg_trim1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_trim1_1 leg_trim1_1 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_trim2_0 GP6 TRIMH2 leg_trim2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_trim2_0 leg_trim2_0 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_trim2_1 GP6 TRIMH2 leg_trim2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_trim2_1 leg_trim2_1 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_trim2_2 GP6 TRIMH2 leg_trim2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_trim2_2 leg_trim2_2 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimit_trim2_3 GP6 TRIMH2 leg_trim2_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswitch_trim2_3 leg_trim2_3 VGN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode_trim0 GP6 VDDL leg_trim0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_trim0 leg_trim0 LINE_TRIM0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_trim1_0 GP6 VDDL leg_trim1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_trim1_0 leg_trim1_0 LINE_TRIM1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_trim1_1 GP6 VDDL leg_trim1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_trim1_1 leg_trim1_1 LINE_TRIM1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_trim2_0 GP6 VDDL leg_trim2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_trim2_0 leg_trim2_0 LINE_TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_trim2_1 GP6 VDDL leg_trim2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_trim2_1 leg_trim2_1 LINE_TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_trim2_2 GP6 VDDL leg_trim2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_trim2_2 leg_trim2_2 LINE_TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcascode_trim2_3 GP6 VDDL leg_trim2_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_trim2_3 leg_trim2_3 LINE_TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* charge meter
+* a leg unit whose line has the same edges as the legs' lines discharges the meter capacitor, so the charge that each unit removes is the capacitor's swing to the one-shot's trip, whatever its current
+xcascode_meter METER VDDL leg_meter VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlimit_meter leg_meter LINE_METER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmeter_cap METER VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * wire estimates
 cwire_gp6 GP6 VSS 30f
 cwire_gp4 gp4 VSS 10f
-cwire_vgn2 VGN2 VSS 30f
 .ends

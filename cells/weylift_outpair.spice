@@ -6,8 +6,9 @@ xm6a OUT GP6 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.6 ad=8.7 as=8.7 pd=60
 xm6b OUT GP6 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.6 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * output NMOS M3
-* 1 um length cuts the off current at VPP tenfold, and the 2 kOhm load hides its resistance
-xm3 OUT GN3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* two 8 um fingers sink the 2.25 mA that takes OUT through VPP/2 against the charged load with GN3 at 3.2 V (ss, 0 C), and the 1 um length cuts the off current at VPP tenfold
+xm3a OUT GN3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3b OUT GN3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * wire estimate
 cwire_out OUT VSS 20f

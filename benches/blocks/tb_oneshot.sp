@@ -1,14 +1,17 @@
-one-shot pulse widths, order, charge and idle current
+one-shot pulse widths, order, meter and idle current, driving the level-up stage
 
 * The default reltol moves tau2 and the leg charge by 1 to 2 percent, more than the spread being measured.
 .option reltol=1e-4
 
 vvddl vddl 0 {vddl}
 vdut_supply vddl vddl_dut 0
-vgp6 gp6 0 4
+vvdd vdd 0 {vdd}
+vdut_vdd vdd vdd_dut 0
+vvpp vpp 0 {vpp}
+
 
 * pon drive
-* The 8 ns high pulse ends while VGN2 is high (vgn2_cut_ok) and gives vgn2_end_ns. The last two levels last 3 us because subthreshold tails take microseconds to settle.
+* The 12 ns high pulse ends while VGN2 is high (vgn2_cut_ok) and gives vgn2_end_ns. The last two levels last 3 us because subthreshold tails take microseconds to settle.
 vpon pon_source 0 pwl(
 + 0n 0 20n 0 20.2n {vddl}
 + 520n {vddl} 520.2n 0
@@ -23,43 +26,24 @@ vpon pon_source 0 pwl(
 + 5100n {vddl} 5100.2n 0 )
 rpon pon_source pon 1k
 
-xdut pon vgn1 vgn2 hold vddl_dut 0 weylift_oneshot
+* trim enables for code 3, as the trim translators hold them
+vtrimh0 trimh0_source 0 {vddl}
+vtrimh1 trimh1_source 0 {vddl}
+rtrimh0 trimh0_source trimh0 1k
+rtrimh1 trimh1_source trimh1 1k
+rtrimh2 0 trimh2 1k
 
-* vgn1 load
-xvgn1_load 0 vgn1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-cvgn1_load vgn1 0 20f
+xdut pon trimh0 trimh1 trimh2 meter vgn1 vgn2 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter vdd_dut vddl_dut 0 weylift_oneshot
 
-* vgn2 load, one real unit leg and 17 switch gates
-xlimit1 gp6 vddl mid1 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlimit2 mid1 vddl mid2 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xswitch mid2 vgn2 leg_source 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-vleg leg_source 0 0
-xgate1 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate2 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate3 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate4 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate5 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate6 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate7 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate8 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate9 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate10 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate11 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate12 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate13 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate14 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate15 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate16 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate17 0 vgn2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-cvgn2_load vgn2 0 50f
-
-* hold load
-xhold_load 0 hold 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-chold_load hold 0 10f
+* real load, the level-up stage with the output pair and the valve
+xlevelup vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter meter gp6 vpp vddl 0 weylift_levelup
+xoutpair gp6 0 out vpp 0 weylift_outpair
+rload out load 2k
+cload load 0 20p
 
 .control
 set num_threads=1
-save v(pon) v(vgn1) v(vgn2) v(hold) v(vddl) i(vdut_supply) i(vleg) i(vgp6)
+save v(pon) v(vgn1) v(vgn2) v(hold) v(vddl) v(vpp) v(gp6) v(meter) v(kick) v(line_base) v(line_meter) v(xdut.trip) i(vdut_supply) i(vdut_vdd)
 tran 10p 8100n 0 100p
 
 meas tran supply find v(vddl) at=1n
@@ -89,10 +73,14 @@ let hold_fall_ns = (hold_down - pon_rise)*1e9
 let hold_rise_ns = (hold_up - pon_fall)*1e9
 
 * edge times into the loads
-meas tran vgn1_rise_10 when v(vgn1)=$&low rise=1
-meas tran vgn1_rise_90 when v(vgn1)=$&high rise=1
-meas tran vgn1_fall_90 when v(vgn1)=$&high fall=1
-meas tran vgn1_fall_10 when v(vgn1)=$&low fall=1
+* VGN1 is pulled up from a follower a threshold below VDDL, so its bands are taken from its own top
+meas tran vgn1_top max v(vgn1) from=0 to=500n
+let vgn1_low = vgn1_top/10
+let vgn1_high = vgn1_top*9/10
+meas tran vgn1_rise_10 when v(vgn1)=$&vgn1_low rise=1
+meas tran vgn1_rise_90 when v(vgn1)=$&vgn1_high rise=1
+meas tran vgn1_fall_90 when v(vgn1)=$&vgn1_high fall=1
+meas tran vgn1_fall_10 when v(vgn1)=$&vgn1_low fall=1
 meas tran vgn2_rise_10 when v(vgn2)=$&low rise=1
 meas tran vgn2_rise_90 when v(vgn2)=$&high rise=1
 meas tran vgn2_fall_90 when v(vgn2)=$&high fall=1
@@ -102,14 +90,18 @@ let vgn1_fall_ns = (vgn1_fall_10 - vgn1_fall_90)*1e9
 let vgn2_rise_ns = (vgn2_rise_90 - vgn2_rise_10)*1e9
 let vgn2_fall_ns = (vgn2_fall_10 - vgn2_fall_90)*1e9
 
-* charge through the unit leg
-* The leg's drain current is negative for the first few ns while its long channels fill, so the charge is taken at its switch. That is what gp6 loses once the inner nodes have recharged.
-meas tran leg_switch integ i(vleg) from=20n to=60n
-meas tran leg_drain_pulse integ i(vgp6) from=$&vgn2_up to=$&vgn2_down
-meas tran leg_drain_long integ i(vgp6) from=20n to=515n
-let unit_charge_pc = leg_switch*1e12
-let unit_charge_drain_pulse_pc = -leg_drain_pulse*1e12
-let unit_charge_drain_long_pc = -leg_drain_long*1e12
+* meter
+* The replica unit takes the meter from VDDL to the trip, so the swing times the meter capacitor is the charge that each enabled unit removes from gp6.
+meas tran meter_start find v(meter) at=$&vgn2_up
+meas tran trip_time when v(xdut.trip)=$&half rise=1
+meas tran meter_trip find v(meter) at=$&trip_time
+let meter_swing_v = meter_start - meter_trip
+let trip_to_end_ns = (vgn2_down - trip_time)*1e9
+meas tran gp6_start find v(gp6) at=$&vgn2_up
+meas tran gp6_end find v(gp6) at=500n
+meas tran vpp_level find v(vpp) at=500n
+let gp6_step_v = vpp_level - gp6_end
+let gp6_start_v = vpp_level - gp6_start
 
 * overlap of vgn1 and vgn2
 let both = (v(vgn1) gt half) and (v(vgn2) gt half)
@@ -175,9 +167,9 @@ meas tran dip3 min v(vgn1) from=$&edge3 to=$&dip3_end
 let vgn1_dip_v = min(dip1, dip3)
 
 * vgn2 cut short by pon falling during it
-meas tran vgn2_at_cut find v(vgn2) at=$&edge7
-meas tran vgn2_cut when v(vgn2)=$&half fall=1 td=$&edge6
-let vgn2_end_ns = (vgn2_cut - edge7)*1e9
+meas tran vgn2_at_cut find v(vgn2) at=$&edge9
+meas tran vgn2_cut when v(vgn2)=$&half fall=1 td=$&edge8
+let vgn2_end_ns = (vgn2_cut - edge9)*1e9
 let vgn2_cut_ok = vgn2_at_cut gt half
 
 * one pulse of each per rising edge
@@ -211,6 +203,9 @@ meas tran idle_low avg i(vdut_supply) from=7100n to=8100n
 let idle_high_na = abs(idle_high)*1e9
 let idle_low_na = abs(idle_low)*1e9
 let vddl_idle_na = max(idle_high_na, idle_low_na)
+meas tran idle_vdd_high avg i(vdut_vdd) from=4100n to=5100n
+meas tran idle_vdd_low avg i(vdut_vdd) from=7100n to=8100n
+let vdd_idle_na = max(abs(idle_vdd_high), abs(idle_vdd_low))*1e9
 
 echo tau1_rise_ns = $&tau1_rise_ns
 echo tau1_fall_ns = $&tau1_fall_ns
@@ -218,17 +213,20 @@ echo vgn1_width_ns = $&vgn1_width_ns
 echo t7_ns = $&t7_ns
 echo gap_ns = $&gap_ns
 echo tau2_ns = $&tau2_ns
+echo gp6_step_v = $&gp6_step_v
+echo gp6_start_v = $&gp6_start_v
+echo meter_trip_v = $&meter_trip
+echo meter_swing_v = $&meter_swing_v
+echo trip_to_end_ns = $&trip_to_end_ns
 echo overlap_ns = $&overlap_ns
 echo vgn2_end_ns = $&vgn2_end_ns
 echo vgn2_cut_ok = $&vgn2_cut_ok
-echo unit_charge_pc = $&unit_charge_pc
-echo unit_charge_drain_pulse_pc = $&unit_charge_drain_pulse_pc
-echo unit_charge_drain_long_pc = $&unit_charge_drain_long_pc
 echo min_tau1_ns = $&min_tau1_ns
 echo vgn1_dip_v = $&vgn1_dip_v
 echo vgn2_on_fall = $&vgn2_on_fall
 echo vgn2_low_max_v = $&vgn2_low_max
 echo vgn_again_v = $&vgn_again_v
+echo vgn1_top_v = $&vgn1_top
 echo vgn1_rise_ns = $&vgn1_rise_ns
 echo vgn1_fall_ns = $&vgn1_fall_ns
 echo vgn2_rise_ns = $&vgn2_rise_ns
@@ -238,6 +236,7 @@ echo hold_rise_ns = $&hold_rise_ns
 echo idle_high_na = $&idle_high_na
 echo idle_low_na = $&idle_low_na
 echo vddl_idle_na = $&vddl_idle_na
+echo vdd_idle_na = $&vdd_idle_na
 .endc
 
 .end
