@@ -8,7 +8,4 @@ xm6b OUT GP6 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.6 ad=8.7 as=8.7 pd=60
 * output NMOS M3
 * 1 um length cuts the off current at VPP tenfold, and the 2 kOhm load hides its resistance
 xm3 OUT GN3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* wire estimate
-cwire_out OUT VSS 20f
 .ends
