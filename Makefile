@@ -2,8 +2,9 @@ CONFIG ?= signoff/weylift.toml
 BENCH ?= trimmed_part
 CORNER ?= tt
 PYTHON ?= python3
+LAYOUT_CELLS = weylift_outpair
 
-.PHONY: all deps signoff test sim long-hold plots lock clean
+.PHONY: all deps signoff test sim long-hold plots layout lock clean
 
 all: signoff
 
@@ -26,6 +27,10 @@ plots:
 	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/results_table.py
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/weylift_core.tcl </dev/null
+	for cell in $(LAYOUT_CELLS); do klayout -zz -r layout/picture.py -rd cell=$$cell || exit 1; done
 
 lock:
 	signoff lock
