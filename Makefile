@@ -1,6 +1,7 @@
 CONFIG ?= signoff/weylift.toml
 BENCH ?= trimmed_part
 CORNER ?= tt
+SAMPLES ?= 0
 PYTHON ?= python3
 
 .PHONY: all deps signoff test sim long-hold plots lock clean
@@ -17,7 +18,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 sim:
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 long-hold:
 	for corner in tt slow fast; do signoff sim benches/long_hold.toml tb_long_hold --corner $$corner --at vpp=9,10 --out build/long_hold/$$corner; done

@@ -1,7 +1,5 @@
 input pulses of 0.5 to 30 ns, high and low, at code 3
 .include cells/weylift.spice
-* the default tolerance moves the end of VGN2 by more than a nanosecond
-.option reltol=1e-4
 xdut in trim0 trim1 trim2 out vdd vddl vpp 0 weylift
 * supplies ramp together from zero, so no run starts from an ambiguous operating point
 vvdd vdd 0 pwl(0 0 10u {vdd})

@@ -1,7 +1,5 @@
 power-up in the six supply orders with IN low and with IN high, at code 3
 .include cells/weylift.spice
-* the default tolerance moves the end of VGN2 by more than a nanosecond
-.option reltol=1e-4
 .param tvdd=0 tvddl=20u tvpp=40u inhigh=0
 xdut in trim0 trim1 trim2 out vdd vddl vpp 0 weylift
 vvdd vdd 0 pwl(0 0 {tvdd} 0 {tvdd+10u} {vdd})

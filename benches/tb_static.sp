@@ -1,7 +1,5 @@
 static VPP current, IN low then high, at codes 0 and 7
 .include cells/weylift.spice
-* the default tolerance moves the end of VGN2 by more than a nanosecond
-.option reltol=1e-4
 .param code=0
 xdut in trim0 trim1 trim2 out vdd vddl vpp 0 weylift
 * supplies ramp together from zero, so no run starts from an ambiguous operating point

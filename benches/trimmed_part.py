@@ -98,8 +98,7 @@ def deck(run_dir, corner):
 
     lines = ["trimmed part, tester emulation then measurement", header, netlist]
     lines += [f".include {kit}", f".include {ROOT / 'cells' / 'weylift.spice'}"]
-    # the default tolerance moves the end of VGN2 by more than a nanosecond between codes
-    lines += [".param sweep=1 code=0", ".option reltol=1e-4", ""]
+    lines += [".param sweep=1 code=0", ""]
     lines += ["xdut in trim0 trim1 trim2 out vdd vddl vpp 0 weylift"]
     # supplies ramp together from zero, so no run starts from an ambiguous operating point
     lines += [f"v{name} {name} 0 pwl(0 0 {RAMP:.6g} {{{name}}})" for name in ("vdd", "vddl", "vpp")]

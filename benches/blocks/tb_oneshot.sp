@@ -1,8 +1,5 @@
 one-shot pulse widths, order, charge and idle current
 
-* The default reltol moves tau2 and the leg charge by 1 to 2 percent, more than the spread being measured.
-.option reltol=1e-4
-
 vvddl vddl 0 {vddl}
 vdut_supply vddl vddl_dut 0
 vgp6 gp6 0 4
