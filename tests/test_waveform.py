@@ -58,10 +58,9 @@ def test_value_between_samples():
 
 
 @pytest.mark.parametrize("values", [[1.0, 3.0, 2.0], [2.0, 3.0, 1.0], [3.0, 1.0, 2.0]])
-def test_maximum_and_minimum_in_any_order(values):
+def test_maximum_in_any_order(values):
     time = [0.0, 1.0, 2.0]
     assert wf.maximum(time, values, 0, 2) == 3.0
-    assert wf.minimum(time, values, 0, 2) == 1.0
 
 
 def test_window_outside_the_run_fails():

@@ -96,10 +96,6 @@ def maximum(time, values, start, stop):
     return max(samples(time, values, start, stop))
 
 
-def minimum(time, values, start, stop):
-    return min(samples(time, values, start, stop))
-
-
 def integral(time, values, start, stop):
     inside = window(time, start, stop)
     points = [(start, value_at(time, values, start))]
