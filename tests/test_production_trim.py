@@ -14,7 +14,7 @@ from waveform import MeasureError
 US = 1e-6
 VPP = 7.5
 VDD = 1.8
-DECKS = ["trimmed_part.sp"]
+DECKS = ["trimmed_part.sp", "tb_glitch.sp", "tb_long_hold.sp"]
 
 
 def slot_wave(drop_mv, stress_v):
