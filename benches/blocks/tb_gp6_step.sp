@@ -1,6 +1,5 @@
 gp6 step at code 3 against supply and temperature
 .include cells/weylift.spice
-.option reltol=1e-4
 
 xdut in trim0 trim1 trim2 out vdd vddl vpp 0 weylift
 vvdd vdd 0 pwl(0 0 2u {vdd})

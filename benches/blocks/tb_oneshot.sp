@@ -1,8 +1,5 @@
 one-shot pulse widths, order, meter and idle current, driving the level-up stage
 
-* The default reltol moves tau2 and the leg charge by 1 to 2 percent, more than the spread being measured.
-.option reltol=1e-4
-
 vvddl vddl 0 {vddl}
 vdut_supply vddl vddl_dut 0
 vvdd vdd 0 {vdd}
