@@ -100,6 +100,18 @@ def test_a_line_that_cannot_be_read_fails(tmp_path, name, old, new, words):
     assert words in str(caught.value)
 
 
+def test_subcircuit_parameters_are_not_ports(tmp_path):
+    cells = copy_cases(tmp_path, "weylift_levelup.spice", ".subckt weylift_levelup VGN1 GP6 VPP VDDL VSS", ".subckt weylift_levelup VGN1 GP6 VPP VDDL VSS c1_side=27")
+    assert devices.transistors(cells, BLOCKS, DECK) == EXPECTED
+
+
+def test_a_port_after_a_parameter_fails(tmp_path):
+    cells = copy_cases(tmp_path, "weylift_levelup.spice", ".subckt weylift_levelup VGN1 GP6 VPP VDDL VSS", ".subckt weylift_levelup VGN1 GP6 c1_side=27 VPP VDDL VSS")
+    with pytest.raises(devices.DeviceError) as caught:
+        devices.transistors(cells, BLOCKS, DECK)
+    assert "follows its parameters" in str(caught.value)
+
+
 def test_a_missing_cell_fails(tmp_path):
     cells = copy_cases(tmp_path)
     (cells / "weylift_outpair.spice").unlink()

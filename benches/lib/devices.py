@@ -59,7 +59,11 @@ def subcircuits(path):
             name = statement.fields[1]
             if name in found:
                 raise DeviceError(f"{path}:{statement.line}: {name} is defined twice")
-            found[name] = Subcircuit(statement.fields[2:], [])
+            # parameters with their defaults follow the ports
+            ports = [field for field in statement.fields[2:] if "=" not in field]
+            if ports != statement.fields[2 : 2 + len(ports)]:
+                raise DeviceError(f"{path}:{statement.line}: a port of {name} follows its parameters")
+            found[name] = Subcircuit(ports, [])
             open_names.append(name)
         elif keyword == ".ends":
             if not open_names:
