@@ -50,7 +50,7 @@ xgn3_sharpen3_p gn3_delayed gn3_sharp2 VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=
 xpon_starve pon_starved VSS VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpon_switch_p pon_ramp PON pon_starved VDDL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpon_switch_n pon_ramp PON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpon_ramp_cap VSS pon_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpon_ramp_cap VSS pon_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one inverter here, since the GN3 nor and buffer follow
 xpon_sharpen_n pon_delayed pon_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpon_sharpen_p pon_delayed pon_ramp VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

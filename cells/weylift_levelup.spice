@@ -40,10 +40,11 @@ xkeeper_0 GP6 VPP VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 
 xkeeper_1 GP6 VPP VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * gate hold capacitor C1
-* 3 pF keeps the rising-edge feedthrough through the drift-region Cgd of M6 below 1 V at VPP 9 V
+* 4.6 pF holds the feedthrough of M6's drift-region Cgd to about 0.2 V for a full OUT swing, so a short low input pulse that leaves OUT high, and with it no rising-edge feedthrough, sets gp6 less than 0.1 V deeper than a full edge
 * top plates on gp6 keep the bottom plates' substrate capacitance on the quiet VPP
 xc1a GP6 VPP sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
 xc1b GP6 VPP sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
+xc1c GP6 VPP sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
 
 * hold leg
 xcascode_hold gp4 VDDL hold_drain VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -154,7 +155,7 @@ xlimit_trim2_3 leg_trim2_3 LINE_TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l
 * a leg unit whose line has the same edges as the legs' lines discharges the meter capacitor, so the charge that each unit removes is the capacitor's swing to the one-shot's trip, whatever its current
 xcascode_meter METER VDDL leg_meter VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlimit_meter leg_meter LINE_METER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmeter_cap METER VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xmeter_cap METER VSS sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
 
 * wire estimates
 cwire_gp6 GP6 VSS 30f

@@ -37,7 +37,7 @@ xfall_reset fall_ramp fall_gate VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5
 xfall_switch fall_ramp fall_gate fall_starve VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfall_starve fall_starve VDDL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * longer than the rising timer, so M5 has brought gp6 within 0.1 V of VPP when the pulse ends
-xfall_cap VSS fall_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfall_cap VSS fall_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cfall_wire fall_ramp VSS 2f
 xfall_done_p fall_done fall_ramp VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfall_done_n fall_done fall_ramp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -95,23 +95,30 @@ xmeter_reset METER start VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.5
 * dummy takes back the charge that the reset injects as it turns off, which would lift the meter above VDDL
 xmeter_dummy METER start_b METER VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cmeter_wire METER VSS 5f
-* The trip sits near 1.8 V with a strong nmos, so the meter swing is VDDL less an nmos-led threshold. It grows as that threshold falls when hot, which raises the gate drive, and it scales with VDDL.
+* The trip sits near 1.7 V with a strong nmos, so the meter swing is VDDL less an nmos-led threshold. It grows as that threshold falls when hot, which raises the gate drive, and it scales with VDDL.
 xtrip_p trip METER VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtrip_n trip METER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* latch pulls the meter to VSS once tripped, so VGN2 cannot fire again before PON falls
-xlatch_n METER trip latch_mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlatch_enable latch_mid start VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrip_b_p trip_b trip VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrip_b_n trip_b trip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* trip latch
+* Set by the trip and cleared while start is low, so VGN2 cannot fire again before PON falls. The meter is then reset at once, which keeps the trip inverter away from its threshold and the replica's inner node away from VSS.
+xtripped_pa tripped_p1 start_b VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtripped_pb tripped tripped_b tripped_p1 VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtripped_na tripped start_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtripped_nb tripped tripped_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtripped_b_pa tripped_b_p1 trip VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtripped_b_pb tripped_b tripped tripped_b_p1 VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtripped_b_na tripped_b trip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtripped_b_nb tripped_b tripped VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeter_restore METER tripped_b VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vgn2 gate and driver
 * PON enters the NAND directly, so a falling PON ends VGN2 in two stages
 xvgn2_b_pa vgn2_b PON VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xvgn2_b_pb vgn2_b start VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xvgn2_b_pc vgn2_b trip_b VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xvgn2_b_pc vgn2_b tripped_b VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xvgn2_b_na vgn2_b PON vgn2_mid1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvgn2_b_nb vgn2_mid1 start vgn2_mid2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvgn2_b_nc vgn2_mid2 trip_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvgn2_b_nc vgn2_mid2 tripped_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the line gates below
 xvgn2_p VGN2 vgn2_b VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xvgn2_n VGN2 vgn2_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
