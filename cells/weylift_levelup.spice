@@ -35,9 +35,32 @@ xm5_15 GP6 gp4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 xkick gp4 KICK sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * leakage keeper
-* 40 um of off PMOS, whose leakage outweighs the legs' in the OUT-high state, so a long hold ends with M6 weakening, not with more stress
-xkeeper_0 GP6 VPP VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xkeeper_1 GP6 VPP VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* In the OUT-high state a pmos mirror returns three times the leakage of ten disabled leg units to gp6, 30 units against the 23 legs that take from it, so a long hold ends with M6 weakening and never with more stress. An off pmos alone cannot do it, since nmos and pmos leakage part by a factor of 100 between the sf and fs corners.
+* long channels keep the ratio in deep subthreshold, where the mirror works
+xkeeper_diode keep keep VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeeper_0 GP6 keep VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeeper_1 GP6 keep VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeeper_2 GP6 keep VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeeper_cascode_0 keep VDDL keeper_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_limit_0 keeper_0 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_cascode_1 keep VDDL keeper_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_limit_1 keeper_1 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_cascode_2 keep VDDL keeper_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_limit_2 keeper_2 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_cascode_3 keep VDDL keeper_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_limit_3 keeper_3 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_cascode_4 keep VDDL keeper_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_limit_4 keeper_4 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_cascode_5 keep VDDL keeper_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_limit_5 keeper_5 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_cascode_6 keep VDDL keeper_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_limit_6 keeper_6 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_cascode_7 keep VDDL keeper_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_limit_7 keeper_7 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_cascode_8 keep VDDL keeper_8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_limit_8 keeper_8 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_cascode_9 keep VDDL keeper_9 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xkeeper_limit_9 keeper_9 VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * gate hold capacitor C1
 * 4.6 pF holds the feedthrough of M6's drift-region Cgd to about 0.2 V for a full OUT swing, so a short low input pulse that leaves OUT high, and with it no rising-edge feedthrough, sets gp6 less than 0.1 V deeper than a full edge

@@ -14,7 +14,7 @@ rload out load 2k
 cload load 0 20p
 
 .control
-save v(vpp) v(xdut.gp6) v(out) v(xdut.vgn2) v(xdut.meter) v(xdut.vgn1)
+save v(vpp) v(xdut.gp6) v(out) v(xdut.vgn2) v(xdut.meter) v(xdut.vgn1) v(xdut.gn3) v(xdut.hold)
 tran 1n 22u
 let stress = v(vpp)-v(xdut.gp6)
 meas tran step_first find stress at=7u
@@ -31,11 +31,18 @@ let gp6_peak_v = max(peak_first, peak_second)
 let gp6_overshoot_v = gp6_peak_v - gp6_step_v
 let gp6_return_v = max(back_first, back_second)
 let vgn2_width_ns = (vgn2_down - vgn2_up)*1e9
+
+* M3, M1 and the hold switch have their sources on VSS, so their gate-source voltage is the gate line itself
+meas tran gn3_top max v(xdut.gn3) from=2u to=22u
+meas tran vgn1_top max v(xdut.vgn1) from=2u to=22u
+meas tran hold_top max v(xdut.hold) from=2u to=22u
+let rated_gate_max_v = max(gn3_top, max(vgn1_top, hold_top))
 echo "gp6_step_v = $&gp6_step_v"
 echo "gp6_step_repeat_v = $&gp6_step_repeat_v"
 echo "gp6_peak_v = $&gp6_peak_v"
 echo "gp6_overshoot_v = $&gp6_overshoot_v"
 echo "gp6_return_v = $&gp6_return_v"
 echo "vgn2_width_ns = $&vgn2_width_ns"
+echo "rated_gate_max_v = $&rated_gate_max_v"
 .endc
 .end
