@@ -1,8 +1,8 @@
 .subckt weylift_levelup VGN1 KICK HOLD LINE_BASE LINE_TRIM0 LINE_TRIM1 LINE_TRIM2 LINE_METER METER GP6 VPP VDDL VSS c1_side=27
 
 * restore path
-* the cascode is also the limiter, about 300 uA at tt, so M4 stays under 4.5 V gate-source
-xcascode_restore gp4 VDDL restore VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The cascode is also the limiter, about 250 uA at tt, so M4 stays under 4.5 V gate-source. Its channel is kept small, because the restore node refills through it from gp4 after VGN1 and would draw gp4 down again after the kick.
+xcascode_restore gp4 VDDL restore VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * short switch keeps the VGN1 load small
 xm1 restore VGN1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * diode unit, M5 is sixteen of it
