@@ -3,6 +3,7 @@ BENCH ?= trimmed_part
 CORNER ?= tt
 SAMPLES ?= 0
 PYTHON ?= python3
+JOBS ?= 3
 LAYOUT_CELLS = weylift_outpair
 
 .PHONY: all deps signoff test sim long-hold plots layout lock clean
@@ -22,7 +23,9 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 long-hold:
-	for corner in tt slow fast; do signoff sim benches/long_hold.toml tb_long_hold --corner $$corner --at vpp=9,10 --out build/long_hold/$$corner; done
+	signoff sim benches/long_hold.toml tb_long_hold --corner tt,slow,fast --at vpp=9,10 --samples 0 -j $(JOBS) --out build/long_hold/corners
+	signoff sim benches/long_hold_crossings.toml tb_long_hold --samples 0 -j $(JOBS) --out build/long_hold/crossings
+	$(PYTHON) doc/long_hold.py
 
 plots:
 	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
