@@ -4,9 +4,15 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "weylift.limits.toml"
-VALUES = ROOT / "build" / "signoff" / "weylift" / "spec" / "values.csv"
-CORNERS = ["tt", "slow", "fast"]
+CONFIGURATIONS = [
+    ("weylift", ["tt", "slow", "fast"]),
+    ("weylift_crossings", ["slow_hot", "slow_cold_high", "fast_cold", "fast_hot_low", "slow_passives_low", "fast_passives_high", "sf", "fs"]),
+    ("weylift_core", ["tt", "slow", "fast"]),
+]
+
+
+class TableError(Exception):
+    pass
 
 
 def worst(values, row):
@@ -46,21 +52,63 @@ def limit(row):
     return "printed"
 
 
-def main():
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    values = {}
-    with open(VALUES, newline="") as handle:
-        for record in csv.DictReader(handle):
+def netlist(kinds):
+    if not kinds:
+        return "none"
+    if len(kinds) == 1:
+        return next(iter(kinds))
+    return " and ".join(sorted(kinds))
+
+
+def rows_of(name):
+    configuration = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+    limits = tomllib.loads((ROOT / configuration["include"]).read_text())
+    return limits.get("spec", []) + configuration.get("spec", [])
+
+
+def read_values(path):
+    values, kinds = {}, {}
+    try:
+        handle = open(path, newline="")
+    except OSError as error:
+        raise TableError(f"cannot read {path} ({error.strerror})") from None
+    with handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise TableError(f"{path}: no header with row, where, value and netlist")
+        for number, record in enumerate(reader, start=2):
+            try:
+                value = float(record["value"])
+            except (TypeError, ValueError):
+                raise TableError(f"{path}:{number}: value '{record['value']}' is not a number") from None
             corner = record["where"].split()[0]
-            values.setdefault((record["row"], corner), []).append(float(record["value"]))
-    print("| Row | Limit | " + " | ".join(CORNERS) + " | Status |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+            values.setdefault((record["row"], corner), []).append(value)
+            kinds.setdefault(record["row"], set()).add(record["netlist"])
+    return values, kinds
+
+
+def table(rows, values, kinds, corners):
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Status | Netlist |", "|---|---|" + "---|" * len(corners) + "---|---|"]
     for row in rows:
-        found = [values.get((row["name"], corner), []) for corner in CORNERS]
+        found = [values.get((row["name"], corner), []) for corner in corners]
         every = [value for corner in found for value in corner]
         kind = " (stretch)" if row.get("stretch") else ""
-        cells = " | ".join(cell(values_at, row, corner) for values_at, corner in zip(found, CORNERS))
-        print(f"| {row['name']}{kind} | {limit(row)} | {cells} | {status(every, row)} |")
+        cells = " | ".join(cell(values_at, row, corner) for values_at, corner in zip(found, corners))
+        lines.append(f"| {row['name']}{kind} | {limit(row)} | {cells} | {status(every, row)} | {netlist(kinds.get(row['name'], set()))} |")
+    return lines
+
+
+def main():
+    output = []
+    try:
+        for name, corners in CONFIGURATIONS:
+            values, kinds = read_values(ROOT / "build" / "signoff" / name / "spec" / "values.csv")
+            output += [f"### {name}", ""] + table(rows_of(name), values, kinds, corners) + [""]
+    except TableError as error:
+        print(f"results_table.py: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(output))
+    return 0
 
 
 if __name__ == "__main__":

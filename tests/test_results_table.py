@@ -37,3 +37,27 @@ def test_corner_outside_the_row_and_missing_values():
 
 def test_printed_row_shows_its_spread():
     assert table.cell([3.0, 1.0, 2.0], {}, "tt") == "1 to 3"
+
+
+CASES = ROOT / "tests" / "cases" / "results"
+
+
+def test_values_and_netlists_known_answer():
+    values, kinds = table.read_values(CASES / "values.csv")
+    assert values[("drop_trimmed", "tt")] == [152.4, 139.7]
+    assert values[("drop_trimmed", "fast")] == [165.5]
+    assert table.netlist(kinds["drop_trimmed"]) == "extracted"
+    assert table.netlist(kinds["tb_only"]) == "extracted and schematic"
+
+
+def test_table_line_known_answer():
+    values, kinds = table.read_values(CASES / "values.csv")
+    row = {"name": "drop_trimmed", "max": 250, "unit": "mV"}
+    lines = table.table([row], values, kinds, ["tt", "slow", "fast"])
+    assert lines[2] == "| drop_trimmed | at most 250 mV | 152.4 | not run | 165.5 | met | extracted |"
+
+
+@pytest.mark.parametrize("name", ["garbled.csv", "no_netlist.csv", "absent.csv"])
+def test_a_garbled_or_missing_file_fails(name):
+    with pytest.raises(table.TableError):
+        table.read_values(CASES / name)
