@@ -109,7 +109,10 @@ xtripped_b_pa tripped_b_p1 trip VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5
 xtripped_b_pb tripped_b tripped tripped_b_p1 VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtripped_b_na tripped_b trip VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtripped_b_nb tripped_b tripped VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmeter_restore METER tripped_b VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The reset follows the latch's own output, one stage after it has closed, because a reset taken from tripped_b let the meter back above the trip before the latch held and the trip chattered for 5 to 12 ns.
+xrestore_b_p restore_b tripped VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrestore_b_n restore_b tripped VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmeter_restore METER restore_b VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vgn2 gate and driver
 * PON enters the NAND directly, so a falling PON ends VGN2 in two stages
