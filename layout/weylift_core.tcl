@@ -91,13 +91,14 @@ proc draw_weylift_outpair {} {
     lassign [columns 0 $nf6 $l6] source_left drain source_right
     set ring6 [ring_side $nf6 $l6]
 
-    # output NMOS M3, drain towards M6
-    set x3 6
+    # output NMOS M3, a finger on each side of the shared drain
+    set nf3 2
+    set x3 6.5
     set l3 1
     set w3 8
-    device weylift_outpair m3 nfet_g5v0d10v5 $x3 0 [dict create w $w3 l $l3 viagl 100 viagr 100]
-    lassign [columns $x3 1 $l3] drain3 source3
-    set ring3 [ring_side 1 $l3]
+    device weylift_outpair m3 nfet_g5v0d10v5 $x3 0 [dict create w $w3 l $l3 nf $nf3 viagl 100 viagr 100]
+    lassign [columns $x3 $nf3 $l3] source3_left drain3 source3
+    set ring3 [ring_side $nf3 $l3]
 
     # metal2 bands of 2 um, OUT and VPP in turn along M6, the middle OUT band carried on to M3
     set out_bands {}
@@ -117,7 +118,7 @@ proc draw_weylift_outpair {} {
     }
     set vss_bands {-3 3}
     foreach y $vss_bands {
-        band [expr {$x3 - $ring3 - 0.3}] [expr {$x3 + $ring3 + 0.3}] $y [list [expr {$x3 - $ring3}] $source3 [expr {$x3 + $ring3}]]
+        band [expr {$x3 - $ring3 - 0.3}] [expr {$x3 + $ring3 + 0.3}] $y [list [expr {$x3 - $ring3}] $source3_left $source3 [expr {$x3 + $ring3}]]
     }
 
     # M3's drain meets OUT over 3.2 um between the VSS bands, ten vias for 2.9 mA
@@ -135,7 +136,7 @@ proc draw_weylift_outpair {} {
     set contact6 [expr {$w6 / 2.0 + 0.32}]
     gate 0 [gate_row $nf6 $l6] $contact6 [expr {$contact6 + 0.69}] -3
     set contact3 [expr {$w3 / 2.0 + 0.275}]
-    gate $x3 [gate_row 1 $l3] $contact3 [expr {$contact3 + 0.69}] [expr {$x3 + 3}]
+    gate $x3 [gate_row $nf3 $l3] $contact3 [expr {$contact3 + 0.69}] [expr {$x3 + 3}]
 
     # ports on the straps
     pin GP6 1 -3 0
