@@ -3,7 +3,7 @@ BENCH ?= trimmed_part
 CORNER ?= tt
 SAMPLES ?= 0
 PYTHON ?= python3
-LAYOUT_CELLS = weylift_outpair
+LAYOUT_CELLS = weylift_outpair weylift_levelup weylift_core
 
 .PHONY: all deps signoff test sim long-hold plots layout lock clean
 

@@ -156,8 +156,4 @@ xlimit_trim2_3 leg_trim2_3 LINE_TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l
 xcascode_meter METER VDDL leg_meter VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlimit_meter leg_meter LINE_METER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmeter_cap METER VSS sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
-
-* wire estimates
-cwire_gp6 GP6 VSS 30f
-cwire_gp4 gp4 VSS 10f
 .ends

@@ -80,6 +80,154 @@ proc pin {name index x y} {
     port make $index
 }
 
+# cells that are drawn once at the origin and placed wherever they are needed
+proc part {cell type parameters} {
+    global drawn
+    if {[info exists drawn($cell)]} {
+        return
+    }
+    set drawn($cell) 1
+    load $cell
+    box values 0 0 0 0
+    set defaults [sky130::sky130_fd_pr__${type}_defaults]
+    sky130::sky130_fd_pr__${type}_draw [dict merge $defaults $parameters]
+}
+
+proc put {parent cell x y} {
+    load $parent
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+}
+
+# A device with its gate contacts on top only, placed by the bottom of its diffusion. The generator centres such a
+# device on its bounding box, which moves the diffusion down by half the gate contact's reach.
+proc mos {parent cell type x bottom parameters} {
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    set nf [expr {[dict exists $parameters nf] ? [dict get $parameters nf] : 1}]
+    if {[string match pfet* $type]} {
+        set reach 0.32
+        set shift 0.18
+    } else {
+        set reach 0.275
+        set shift 0.155
+    }
+    part $cell $type [dict merge {guard 0 botc 0} $parameters]
+    put $parent $cell $x [expr {$bottom + $w / 2.0 + $shift}]
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$x + ($i + 0.5 - $nf / 2.0) * ($l + 0.29)}]
+    }
+    return [dict create columns [columns $x $nf $l] gates $gates middle [expr {$bottom + $w / 2.0}] \
+        top [expr {$bottom + $w}] contact [expr {$bottom + $w + $reach}]]
+}
+
+# leg unit, a cascode and its limiter sharing the inner diffusion column, placed by its drain column
+proc unit {parent x bottom w cascode_l limit_l} {
+    set cascode_x [expr {$x + ($cascode_l + 0.29) / 2.0}]
+    set limit_x [expr {$x + $cascode_l + 0.29 + ($limit_l + 0.29) / 2.0}]
+    set cascode [mos $parent ${parent}_unit_cascode nfet_g5v0d10v5 $cascode_x $bottom [dict create w $w l $cascode_l]]
+    set limit [mos $parent ${parent}_unit_limit nfet_g5v0d10v5 $limit_x $bottom [dict create w $w l $limit_l]]
+    lassign [dict get $cascode columns] drain inner
+    lassign [dict get $limit columns] - source
+    return [dict create drain $drain inner $inner source $source cascode $cascode_x limit $limit_x \
+        middle [dict get $cascode middle] contact [dict get $cascode contact]]
+}
+
+# tap ring of the kit's generator, with metal1 on its left and right sides only, so that wires cross its top and bottom
+proc ring {parent instance well x1 y1 x2 y2} {
+    load ${parent}_$instance
+    box values 0 0 0 0
+    if {$well eq "nwell"} {
+        set types {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}
+    } else {
+        set types {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}
+    }
+    tech unlock *
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sky130::ruleset $types {viagl 100 viagr 100}]
+    tech revert
+    put $parent ${parent}_$instance [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+}
+
+proc width {net} {
+    switch -- $net {
+        GP6 - VPP {return 2.0}
+        VSS {return 1.2}
+        default {return 0.8}
+    }
+}
+
+# Metal2 bands of a group, stacked from an edge. The ring's own net reaches the ring's sides, with a via on each.
+proc stack {x1 x2 ring edge direction nets} {
+    global wires
+    set sign [expr {$direction eq "up" ? 1 : -1}]
+    set found {}
+    foreach net $nets {
+        set h [width $net]
+        set y [expr {$edge + $sign * $h / 2.0}]
+        set edge [expr {$edge + $sign * ($h + 0.6)}]
+        set y1 [expr {$y - $h / 2.0}]
+        set y2 [expr {$y + $h / 2.0}]
+        if {$net eq $ring} {
+            rect metal2 $x1 $y1 $x2 $y2
+            via1 $x1 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
+            via1 $x2 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
+        } else {
+            rect metal2 [expr {$x1 + 0.6}] $y1 [expr {$x2 - 0.6}] $y2
+        }
+        dict set found $net [list $y $h]
+        lappend wires [list $net $x1 $x2 $y $h]
+    }
+    return [list $found $edge]
+}
+
+# metal1 from a device to its band, with a via in the band
+proc tap {x from band} {
+    lassign $band y h
+    rect metal1 [expr {$x - 0.115}] [expr {min($from, $y)}] [expr {$x + 0.115}] [expr {max($from, $y)}]
+    via1 $x [expr {$y - $h / 2.0 + 0.1}] [expr {$y + $h / 2.0 - 0.1}]
+}
+
+# metal3 at x through every band of the net that reaches x, with a via in each, returning the first band's height
+proc trunk {net x {ends {}}} {
+    global wires
+    set first {}
+    foreach wire $wires {
+        lassign $wire name x1 x2 y h
+        if {$name ne $net || $x < $x1 + 1 || $x > $x2 - 1} {
+            continue
+        }
+        via2 $x [expr {$y - $h / 2.0 + 0.1}] [expr {$y + $h / 2.0 - 0.1}]
+        lappend ends [expr {$y - $h / 2.0}] [expr {$y + $h / 2.0}]
+        if {$first eq ""} {
+            set first $y
+        }
+    }
+    rect metal3 [expr {$x - 0.4}] [tcl::mathfunc::min {*}$ends] [expr {$x + 0.4}] [tcl::mathfunc::max {*}$ends]
+    return $first
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# an inner net's name on a short piece of metal1 over its contact column
+proc name {net x y} {
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.3}] [expr {$x + 0.115}] [expr {$y + 0.3}]
+    label $net c metal1
+}
+
+proc tag {net x y layer} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c $layer
+}
+
+# MIM unit placed by the centre of its capacitor layer, which the generator draws 0.73 um left of the cell's origin
+proc mim {parent cell side x y} {
+    part $cell cap_mim_m3_1 [dict create w $side l $side]
+    put $parent $cell [expr {$x + 0.73}] $y
+}
+
 proc draw_weylift_outpair {} {
     load weylift_outpair
 
@@ -146,6 +294,281 @@ proc draw_weylift_outpair {} {
     pin VSS 5 $source3 3
 }
 
+proc draw_weylift_levelup {} {
+    global wires
+    set cell weylift_levelup
+    set wires {}
+    load $cell
+
+    # sizes as in the schematic
+    set unit_w 3
+    set cascode_l 1
+    set limit_l 2
+    set m5_w 2
+    set m5_l 0.5
+    set release_w 1
+    set release_l 2
+    set keeper_w {20 20}
+    set keeper_nf 4
+    set keeper_l 0.5
+    set restore_w 5
+    set restore_l 10
+    set m1_w 5
+    set m1_l 0.5
+    set hold_w 1
+    set hold_l 0.5
+    set reference_l 2
+    set references 16
+    set c1_side 27
+    set meter_side 10.2
+    set kick_side 11
+
+    # leg and match units
+    # Two rows of one orientation with a dummy unit at each end. Row A holds the legs around the meter's replica,
+    # row B the fifteen match units around the last legs.
+    set pitch 4.4
+    set row_a {dummy base base base trim2 base base trim1 base base meter trim0 base base trim1 base base trim2 base base base dummy}
+    set row_b {dummy match match match match match match match base trim2 trim2 base match match match match match match match match dummy}
+    set drain_net {base GP6 trim0 GP6 trim1 GP6 trim2 GP6 meter METER match gp4 dummy VSS}
+    set line_net {base LINE_BASE trim0 LINE_TRIM0 trim1 LINE_TRIM1 trim2 LINE_TRIM2 meter LINE_METER match VSS dummy VSS}
+    set unit_right [expr {1.145 + ([llength $row_a] - 1) * $pitch + $cascode_l + $limit_l + 0.58}]
+    set units_x2 [expr {$unit_right + 1.145}]
+    set count {base 0 trim1 0 trim2 0 match 0}
+    set edge 0.8
+    foreach row [list $row_b $row_a] offset [list [expr {$pitch / 2}] 0] {
+        set lines VDDL
+        foreach kind $row {
+            if {[dict get $line_net $kind] ni $lines} {
+                lappend lines [dict get $line_net $kind]
+            }
+        }
+        set drains [lsort -unique [lmap kind $row {dict get $drain_net $kind}]]
+        set drains [lsearch -all -inline -not $drains VSS]
+        lassign [stack 0 $units_x2 VSS $edge up [list VSS {*}[lsort $drains]]] below edge
+        set bottom [expr {$edge - 0.2}]
+        set top [expr {$bottom + $unit_w + 0.275 + 0.115}]
+        lassign [stack 0 $units_x2 VSS [expr {$top + 0.5}] up [concat [lsearch -all -inline -not $lines VSS] VSS]] above edge
+        set x [expr {1.145 + $offset}]
+        foreach kind $row {
+            set u [unit $cell $x $bottom $unit_w $cascode_l $limit_l]
+            tap [dict get $u drain] [dict get $u middle] [dict get $below [dict get $drain_net $kind]]
+            tap [dict get $u source] [dict get $u middle] [dict get $below VSS]
+            tap [dict get $u limit] [dict get $u contact] [dict get $above [dict get $line_net $kind]]
+            if {$kind eq "dummy"} {
+                tap [dict get $u inner] [dict get $u middle] [dict get $below VSS]
+                tap [dict get $u cascode] [dict get $u contact] [dict get $above VSS]
+            } else {
+                tap [dict get $u cascode] [dict get $u contact] [dict get $above VDDL]
+                switch -- $kind {
+                    base - trim1 - trim2 {
+                        set inner leg_${kind}[expr {$kind eq "base" ? "" : "_"}][dict get $count $kind]
+                        dict incr count $kind
+                    }
+                    match {
+                        set inner match_[dict get $count match]
+                        dict incr count match
+                    }
+                    default {
+                        set inner leg_$kind
+                    }
+                }
+                name $inner [dict get $u inner] [dict get $u middle]
+            }
+            set x [expr {$x + $pitch}]
+        }
+        if {$row eq $row_a} {
+            set meter_band [dict get $below METER]
+            set meter_vss [dict get $below VSS]
+        }
+    }
+    set units_y2 [expr {$edge + 0.2}]
+    ring $cell units_ring pwell 0 0 $units_x2 $units_y2
+
+    # hold leg and restore path, on one row
+    set level [expr {$units_y2 + 3}]
+    set restore_x [expr {1.145 + ($restore_l + 0.29) / 2.0}]
+    set m1_x [expr {$restore_x + ($restore_l + $m1_l) / 2.0 + 0.29}]
+    set hold_x [expr {$m1_x + ($m1_l + 0.29) / 2.0 + 1 + $hold_l + 0.29}]
+    set reference_x [expr {$hold_x + $hold_l + 0.29 + $references * ($reference_l + 0.29) / 2.0}]
+    set hold_x2 [expr {$reference_x + $references * ($reference_l + 0.29) / 2.0 + 1.145}]
+    lassign [stack 0 $hold_x2 VSS [expr {$level + 0.8}] up {VSS hold_source gp4}] below edge
+    set bottom [expr {$edge - 0.2}]
+    set restore [mos $cell ${cell}_restore nfet_g5v0d10v5 $restore_x $bottom [dict create w $restore_w l $restore_l]]
+    set m1 [mos $cell ${cell}_m1 nfet_g5v0d10v5 $m1_x $bottom [dict create w $m1_w l $m1_l]]
+    set hold [mos $cell ${cell}_hold nfet_g5v0d10v5 $hold_x $bottom [dict create w $hold_w l $hold_l nf 2]]
+    set reference [mos $cell ${cell}_reference nfet_g5v0d10v5 $reference_x $bottom [dict create w $hold_w l $reference_l nf $references]]
+    set top [expr {$bottom + max($restore_w, $m1_w) + 0.275 + 0.115}]
+    lassign [stack 0 $hold_x2 VSS [expr {$top + 0.5}] up {VDDL VGN1 HOLD VSS}] above hold_y2
+
+    lassign [dict get $restore columns] drain inner
+    tap $drain [dict get $restore middle] [dict get $below gp4]
+    tap [dict get $restore gates] [dict get $restore contact] [dict get $above VDDL]
+    name restore $inner [dict get $restore middle]
+    tap [lindex [dict get $m1 columns] 1] [dict get $m1 middle] [dict get $below VSS]
+    tap [dict get $m1 gates] [dict get $m1 contact] [dict get $above VGN1]
+    lassign [dict get $hold columns] drain inner source
+    tap $drain [dict get $hold middle] [dict get $below gp4]
+    tap $source [dict get $hold middle] [dict get $below hold_source]
+    name hold_drain $inner [dict get $hold middle]
+    lassign [dict get $hold gates] cascode switch
+    tap $cascode [dict get $hold contact] [dict get $above VDDL]
+    tap $switch [dict get $hold contact] [dict get $above HOLD]
+    set k 0
+    foreach x [dict get $reference columns] {
+        if {$k > 0} {
+            tap $x [dict get $reference middle] [dict get $below [expr {$k % 2 ? "VSS" : "hold_source"}]]
+        }
+        incr k
+    }
+    foreach x [dict get $reference gates] {
+        tap $x [dict get $reference contact] [dict get $above VSS]
+    }
+    tag hold_source $source [lindex [dict get $below hold_source] 0] metal2
+    tag gp4 $drain [lindex [dict get $below gp4] 0] metal2
+    set hold_y2 [expr {$hold_y2 + 0.2}]
+    ring $cell hold_ring pwell 0 $level $hold_x2 $hold_y2
+
+    # M4 and M5, sixteen M5 units around M4 with a dummy at each end, then the release and the keepers
+    set x1 [expr {$hold_x2 + 3}]
+    set row [concat dummy [lrepeat 8 m5] m4 [lrepeat 8 m5] dummy]
+    set keeper_h [expr {[tcl::mathfunc::max {*}$keeper_w] / $keeper_nf}]
+    set x [expr {$x1 + 1.145 + ($m5_l + 0.29) / 2.0}]
+    set devices {}
+    foreach kind $row {
+        lappend devices [list $kind $x]
+        set x [expr {$x + 1.6}]
+    }
+    set x [expr {$x - 1.6 + ($m5_l + 0.29) / 2.0 + 1 + ($release_l + 0.29) / 2.0}]
+    lappend devices [list release $x]
+    set x [expr {$x + ($release_l + 0.29) / 2.0 + 1}]
+    set k 0
+    foreach w $keeper_w {
+        set x [expr {$x + $keeper_nf * ($keeper_l + 0.29) / 2.0}]
+        lappend devices [list keeper_$k $x $w]
+        set x [expr {$x + $keeper_nf * ($keeper_l + 0.29) / 2.0 + 1}]
+        incr k
+    }
+    set pmos_x2 [expr {$x - 1 + 1.145}]
+    lassign [stack $x1 $pmos_x2 VPP [expr {$level + 0.8}] up {gp4 GP6 VPP}] below edge
+    set bottom [expr {$edge - 0.2}]
+    set top [expr {$bottom + max($keeper_h, $m5_w) + 0.32 + 0.115}]
+    lassign [stack $x1 $pmos_x2 VPP [expr {$top + 0.5}] up {gp4 GP6 VPP}] above pmos_y2
+    foreach device $devices {
+        lassign $device kind x w
+        switch -glob -- $kind {
+            dummy - m4 - m5 {
+                set d [mos $cell ${cell}_m5 pfet_g5v0d10v5 $x $bottom [dict create w $m5_w l $m5_l]]
+                lassign [dict get $d columns] drain source
+                set nets [dict get {dummy {VPP VPP} m4 {gp4 gp4} m5 {GP6 gp4}} $kind]
+                tap $drain [dict get $d middle] [dict get $below [lindex $nets 0]]
+                tap $source [dict get $d middle] [dict get $below VPP]
+                tap $x [dict get $d contact] [dict get $above [lindex $nets 1]]
+            }
+            release {
+                set d [mos $cell ${cell}_release pfet_g5v0d10v5 $x $bottom [dict create w $release_w l $release_l]]
+                lassign [dict get $d columns] drain source
+                tap $drain [dict get $d middle] [dict get $below gp4]
+                tap $source [dict get $d middle] [dict get $below VPP]
+                tap $x [dict get $d contact] [dict get $above GP6]
+            }
+            keeper_* {
+                set d [mos $cell ${cell}_$kind pfet_g5v0d10v5 $x $bottom [dict create w [expr {double($w) / $keeper_nf}] l $keeper_l nf $keeper_nf]]
+                set k 0
+                foreach column [dict get $d columns] {
+                    tap $column [dict get $d middle] [dict get $below [expr {$k % 2 ? "GP6" : "VPP"}]]
+                    incr k
+                }
+                foreach gate [dict get $d gates] {
+                    tap $gate [dict get $d contact] [dict get $above VPP]
+                }
+            }
+        }
+    }
+    set pmos_y2 [expr {$pmos_y2 + 0.2}]
+    ring $cell pmos_ring nwell $x1 $level $pmos_x2 $pmos_y2
+
+    # C1, its top plates joined in metal4 below the units, since each unit's bottom plate contact lies beside it
+    set level [expr {max($hold_y2, $pmos_y2) + 3}]
+    set bar [expr {$level + 1}]
+    set plate_y [expr {$level + 3 + 0.2 + $c1_side / 2.0}]
+    set x [expr {0.2 + $c1_side / 2.0}]
+    foreach unit {c1a c1b c1c} {
+        mim $cell ${cell}_c1 $c1_side $x $plate_y
+        rect metal4 [expr {$x - 2}] [expr {$bar - 0.8}] [expr {$x + 2}] [expr {$plate_y - $c1_side / 2.0 + 1}]
+        lappend c1_x $x
+        set x [expr {$x + $c1_side + 1.86 + 1.5}]
+    }
+    rect metal4 [expr {[lindex $c1_x 0] - 2}] [expr {$bar - 0.8}] [expr {[lindex $c1_x end] + 2}] [expr {$bar + 0.8}]
+    rect metal3 [expr {[lindex $c1_x 0] - $c1_side / 2.0}] [expr {$plate_y - $c1_side / 2.0 - 0.2}] \
+        [expr {[lindex $c1_x end] + $c1_side / 2.0}] [expr {$plate_y - $c1_side / 2.0 + 2}]
+
+    # kick capacitor beside C1, its top plate on gp4 from below
+    set kick_x [expr {$x - $c1_side / 2.0 + $kick_side / 2.0}]
+    set kick_y [expr {$level + 3 + 0.2 + $kick_side / 2.0}]
+    mim $cell ${cell}_kick $kick_side $kick_x $kick_y
+    rect metal4 [expr {$kick_x - 1.5}] [expr {$bar - 0.5}] [expr {$kick_x + 1.5}] [expr {$kick_y - $kick_side / 2.0 + 1}]
+    set kick_stub [expr {$kick_x + $kick_side / 2.0 + 1.66}]
+    rect metal3 [expr {$kick_stub - 0.5}] [expr {$kick_y - 1}] [expr {$kick_stub + 1.5}] [expr {$kick_y + 1}]
+
+    # meter capacitor beside the units, at the height of row A's METER band, its bottom plate on the VSS band below
+    lassign $meter_band meter_y
+    # the bottom plate keeps 1.34 um from other metal3
+    set via_x [expr {$units_x2 + 1.2}]
+    set meter_x [expr {$via_x + 0.4 + 1.5 + 0.2 + $meter_side / 2.0}]
+    mim $cell ${cell}_meter $meter_side $meter_x $meter_y
+    rect metal2 [expr {$units_x2 - 1}] [expr {$meter_y - 0.4}] [expr {$via_x + 0.4}] [expr {$meter_y + 0.4}]
+    via2 $via_x [expr {$meter_y - 0.3}] [expr {$meter_y + 0.3}]
+    rect metal3 [expr {$via_x - 0.4}] [expr {$meter_y - 0.4}] [expr {$via_x + 0.4}] [expr {$meter_y + 0.4}]
+    via3 $via_x $meter_y
+    rect metal4 [expr {$via_x - 0.4}] [expr {$meter_y - 0.8}] [expr {$meter_x - $meter_side / 2.0 + 1}] [expr {$meter_y + 0.8}]
+    lassign $meter_vss vss_y vss_h
+    set contact_x [expr {$meter_x + $meter_side / 2.0 + 0.83}]
+    rect metal2 $units_x2 [expr {$vss_y - $vss_h / 2.0}] [expr {$contact_x + 0.5}] [expr {$vss_y + $vss_h / 2.0}]
+    via2 $contact_x [expr {$vss_y - $vss_h / 2.0 + 0.1}] [expr {$vss_y + $vss_h / 2.0 - 0.1}]
+
+    # metal3 trunks, those of the left half through the units and the hold row, those of the right half through the
+    # units and M4 and M5
+    set pins {}
+    foreach {net x} {VSS 3 VDDL 5 gp4 7 VGN1 9 HOLD 11 LINE_BASE 13 LINE_TRIM0 15 LINE_TRIM1 17 LINE_TRIM2 19 LINE_METER 21 METER 23} {
+        dict set pins $net [list $x [trunk $net $x]]
+    }
+    trunk gp4 [expr {$x1 + 4}]
+    set gp6_y [trunk GP6 [expr {$x1 + 10}] [list [expr {$bar + 0.4}]]]
+    via3 [expr {$x1 + 10}] $bar
+    trunk GP6 [expr {$x1 + 26}] [list [expr {$bar + 0.4}]]
+    via3 [expr {$x1 + 26}] $bar
+    set plate_bottom [expr {$plate_y - $c1_side / 2.0 + 1}]
+    set vpp_y [trunk VPP [expr {$x1 + 16}] [list $plate_bottom]]
+    trunk VPP [expr {$x1 + 22}] [list $plate_bottom]
+    trunk gp4 $kick_x [list [expr {$bar + 0.3}]]
+    via3 $kick_x $bar
+    dict set pins GP6 [list [expr {$x1 + 10}] $gp6_y]
+    dict set pins VPP [list [expr {$x1 + 16}] $vpp_y]
+    dict set pins KICK [list [expr {$kick_stub + 1}] $kick_y]
+
+    # ports
+    set index 1
+    foreach net {VGN1 KICK HOLD LINE_BASE LINE_TRIM0 LINE_TRIM1 LINE_TRIM2 LINE_METER METER GP6 VPP VDDL VSS} {
+        lassign [dict get $pins $net] x y
+        pin $net $index $x $y
+        incr index
+    }
+}
+
+# both blocks side by side, for the datasheet's picture only
+proc draw_weylift_core {} {
+    load weylift_levelup
+    select top cell
+    set right [lindex [box values] 2]
+    load weylift_core
+    box values 0 0 0 0
+    getcell weylift_levelup child 0 0
+    box values [expr {$right}]i 0 [expr {$right}]i 0
+    box move e 6um
+    box move n 20um
+    getcell weylift_outpair child 0 0
+}
+
 proc write_views {cell} {
     load $cell
     select top cell
@@ -158,7 +581,7 @@ if {[catch {
     file delete -force build/layout
     file mkdir build/layout
     cd build/layout
-    foreach cell {weylift_outpair} {
+    foreach cell {weylift_outpair weylift_levelup weylift_core} {
         draw_$cell
         write_views $cell
     }
