@@ -157,26 +157,30 @@ proc width {net} {
     }
 }
 
-# Metal2 bands of a group, stacked from an edge. The ring's own net reaches the ring's sides, with a via on each.
-proc stack {x1 x2 ring edge direction nets} {
+# Metal2 bands of a group, stacked upwards from an edge. The ring's own net reaches the ring's sides, with a via on
+# each, a net given in spans covers only its own stretch, and gp4 keeps twice the spacing, since every femtofarad
+# on it weakens the kick.
+proc stack {x1 x2 ring edge nets {spans {}}} {
     global wires
-    set sign [expr {$direction eq "up" ? 1 : -1}]
     set found {}
     foreach net $nets {
         set h [width $net]
-        set y [expr {$edge + $sign * $h / 2.0}]
-        set edge [expr {$edge + $sign * ($h + 0.6)}]
+        set clear [expr {$net eq "gp4" ? 0.6 : 0}]
+        set y [expr {$edge + $clear + $h / 2.0}]
+        set edge [expr {$edge + 2 * $clear + $h + 0.6}]
         set y1 [expr {$y - $h / 2.0}]
         set y2 [expr {$y + $h / 2.0}]
         if {$net eq $ring} {
             rect metal2 $x1 $y1 $x2 $y2
             via1 $x1 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
             via1 $x2 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
+            lappend wires [list $net $x1 $x2 $y $h]
         } else {
-            rect metal2 [expr {$x1 + 0.6}] $y1 [expr {$x2 - 0.6}] $y2
+            lassign [expr {[dict exists $spans $net] ? [dict get $spans $net] : [list [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]]}] from to
+            rect metal2 $from $y1 $to $y2
+            lappend wires [list $net [expr {$from - 0.6}] [expr {$to + 0.6}] $y $h]
         }
         dict set found $net [list $y $h]
-        lappend wires [list $net $x1 $x2 $y $h]
     }
     return [list $found $edge]
 }
@@ -324,30 +328,39 @@ proc draw_weylift_levelup {} {
     set kick_side 11
 
     # leg and match units
-    # Two rows of one orientation with a dummy unit at each end. Row A holds the legs around the meter's replica,
-    # row B the fifteen match units around the last legs.
+    # Two rows of one orientation with a dummy unit at each end. The lower row holds the legs around the meter's
+    # replica, the upper one the fifteen match units between the last legs, next to the rest of gp4.
     set pitch 4.4
     set row_a {dummy base base base trim2 base base trim1 base base meter trim0 base base trim1 base base trim2 base base base dummy}
-    set row_b {dummy match match match match match match match base trim2 trim2 base match match match match match match match match dummy}
+    set row_b {dummy base trim2 match match match match match match match match match match match match match match match trim2 base dummy}
     set drain_net {base GP6 trim0 GP6 trim1 GP6 trim2 GP6 meter METER match gp4 dummy VSS}
     set line_net {base LINE_BASE trim0 LINE_TRIM0 trim1 LINE_TRIM1 trim2 LINE_TRIM2 meter LINE_METER match VSS dummy VSS}
     set unit_right [expr {1.145 + ([llength $row_a] - 1) * $pitch + $cascode_l + $limit_l + 0.58}]
     set units_x2 [expr {$unit_right + 1.145}]
     set count {base 0 trim1 0 trim2 0 match 0}
     set edge 0.8
-    foreach row [list $row_b $row_a] offset [list [expr {$pitch / 2}] 0] {
+    foreach row [list $row_a $row_b] offset [list 0 [expr {$pitch / 2}]] {
         set lines VDDL
         foreach kind $row {
             if {[dict get $line_net $kind] ni $lines} {
                 lappend lines [dict get $line_net $kind]
             }
         }
-        set drains [lsort -unique [lmap kind $row {dict get $drain_net $kind}]]
-        set drains [lsearch -all -inline -not $drains VSS]
-        lassign [stack 0 $units_x2 VSS $edge up [list VSS {*}[lsort $drains]]] below edge
+        # VSS between GP6 and the nets that it would disturb
+        set spans {}
+        set matches [lsearch -all $row match]
+        if {$matches ne ""} {
+            set from [expr {1.145 + $offset + [lindex $matches 0] * $pitch}]
+            set to [expr {1.145 + $offset + [lindex $matches end] * $pitch}]
+            dict set spans gp4 [list [expr {$from - 0.2}] [expr {$to + 0.2}]]
+            set nets {GP6 VSS gp4}
+        } else {
+            set nets {METER VSS GP6}
+        }
+        lassign [stack 0 $units_x2 VSS $edge $nets $spans] below edge
         set bottom [expr {$edge - 0.2}]
         set top [expr {$bottom + $unit_w + 0.275 + 0.115}]
-        lassign [stack 0 $units_x2 VSS [expr {$top + 0.5}] up [concat [lsearch -all -inline -not $lines VSS] VSS]] above edge
+        lassign [stack 0 $units_x2 VSS [expr {$top + 0.5}] [concat [lsearch -all -inline -not $lines VSS] VSS]] above edge
         set x [expr {1.145 + $offset}]
         foreach kind $row {
             set u [unit $cell $x $bottom $unit_w $cascode_l $limit_l]
@@ -376,7 +389,7 @@ proc draw_weylift_levelup {} {
             }
             set x [expr {$x + $pitch}]
         }
-        if {$row eq $row_a} {
+        if {"meter" in $row} {
             set meter_band [dict get $below METER]
             set meter_vss [dict get $below VSS]
         }
@@ -385,62 +398,66 @@ proc draw_weylift_levelup {} {
     ring $cell units_ring pwell 0 0 $units_x2 $units_y2
 
     # hold leg and restore path, on one row
+    # The references come first, then the hold leg and the restore path, whose gp4 columns end the row next to M5.
     set level [expr {$units_y2 + 3}]
-    set restore_x [expr {1.145 + ($restore_l + 0.29) / 2.0}]
-    set m1_x [expr {$restore_x + ($restore_l + $m1_l) / 2.0 + 0.29}]
-    set hold_x [expr {$m1_x + ($m1_l + 0.29) / 2.0 + 1 + $hold_l + 0.29}]
-    set reference_x [expr {$hold_x + $hold_l + 0.29 + $references * ($reference_l + 0.29) / 2.0}]
-    set hold_x2 [expr {$reference_x + $references * ($reference_l + 0.29) / 2.0 + 1.145}]
-    lassign [stack 0 $hold_x2 VSS [expr {$level + 0.8}] up {VSS hold_source gp4}] below edge
+    set reference_x [expr {1.145 + $references * ($reference_l + 0.29) / 2.0}]
+    set hold_x [expr {$reference_x + $references * ($reference_l + 0.29) / 2.0 + $hold_l + 0.29}]
+    set m1_x [expr {$hold_x + $hold_l + 0.29 + 1 + ($m1_l + 0.29) / 2.0}]
+    set restore_x [expr {$m1_x + ($m1_l + $restore_l) / 2.0 + 0.29}]
+    set hold_x2 [expr {$restore_x + ($restore_l + 0.29) / 2.0 + 1.145}]
+    set spans [dict create gp4 [list [expr {$hold_x + $hold_l + 0.09}] [expr {$hold_x2 - 0.6}]]]
+    lassign [stack 0 $hold_x2 VSS [expr {$level + 0.8}] {gp4 hold_source VSS} $spans] below edge
     set bottom [expr {$edge - 0.2}]
-    set restore [mos $cell ${cell}_restore nfet_g5v0d10v5 $restore_x $bottom [dict create w $restore_w l $restore_l]]
-    set m1 [mos $cell ${cell}_m1 nfet_g5v0d10v5 $m1_x $bottom [dict create w $m1_w l $m1_l]]
-    set hold [mos $cell ${cell}_hold nfet_g5v0d10v5 $hold_x $bottom [dict create w $hold_w l $hold_l nf 2]]
     set reference [mos $cell ${cell}_reference nfet_g5v0d10v5 $reference_x $bottom [dict create w $hold_w l $reference_l nf $references]]
+    set hold [mos $cell ${cell}_hold nfet_g5v0d10v5 $hold_x $bottom [dict create w $hold_w l $hold_l nf 2]]
+    set m1 [mos $cell ${cell}_m1 nfet_g5v0d10v5 $m1_x $bottom [dict create w $m1_w l $m1_l]]
+    set restore [mos $cell ${cell}_restore nfet_g5v0d10v5 $restore_x $bottom [dict create w $restore_w l $restore_l]]
     set top [expr {$bottom + max($restore_w, $m1_w) + 0.275 + 0.115}]
-    lassign [stack 0 $hold_x2 VSS [expr {$top + 0.5}] up {VDDL VGN1 HOLD VSS}] above hold_y2
+    lassign [stack 0 $hold_x2 VSS [expr {$top + 0.5}] {VDDL VGN1 HOLD VSS}] above hold_y2
 
-    lassign [dict get $restore columns] drain inner
-    tap $drain [dict get $restore middle] [dict get $below gp4]
-    tap [dict get $restore gates] [dict get $restore contact] [dict get $above VDDL]
-    name restore $inner [dict get $restore middle]
-    tap [lindex [dict get $m1 columns] 1] [dict get $m1 middle] [dict get $below VSS]
-    tap [dict get $m1 gates] [dict get $m1 contact] [dict get $above VGN1]
-    lassign [dict get $hold columns] drain inner source
-    tap $drain [dict get $hold middle] [dict get $below gp4]
-    tap $source [dict get $hold middle] [dict get $below hold_source]
-    name hold_drain $inner [dict get $hold middle]
-    lassign [dict get $hold gates] cascode switch
-    tap $cascode [dict get $hold contact] [dict get $above VDDL]
-    tap $switch [dict get $hold contact] [dict get $above HOLD]
     set k 0
     foreach x [dict get $reference columns] {
-        if {$k > 0} {
-            tap $x [dict get $reference middle] [dict get $below [expr {$k % 2 ? "VSS" : "hold_source"}]]
-        }
+        tap $x [dict get $reference middle] [dict get $below [expr {$k % 2 ? "VSS" : "hold_source"}]]
         incr k
     }
     foreach x [dict get $reference gates] {
         tap $x [dict get $reference contact] [dict get $above VSS]
     }
+    lassign [dict get $hold columns] source inner drain
+    lassign [dict get $hold gates] switch cascode
+    tap $drain [dict get $hold middle] [dict get $below gp4]
+    tap $switch [dict get $hold contact] [dict get $above HOLD]
+    tap $cascode [dict get $hold contact] [dict get $above VDDL]
+    name hold_drain $inner [dict get $hold middle]
     tag hold_source $source [lindex [dict get $below hold_source] 0] metal2
     tag gp4 $drain [lindex [dict get $below gp4] 0] metal2
+    tap [lindex [dict get $m1 columns] 0] [dict get $m1 middle] [dict get $below VSS]
+    tap [dict get $m1 gates] [dict get $m1 contact] [dict get $above VGN1]
+    lassign [dict get $restore columns] inner drain
+    tap $drain [dict get $restore middle] [dict get $below gp4]
+    tap [dict get $restore gates] [dict get $restore contact] [dict get $above VDDL]
+    name restore $inner [dict get $restore middle]
     set hold_y2 [expr {$hold_y2 + 0.2}]
     ring $cell hold_ring pwell 0 $level $hold_x2 $hold_y2
 
-    # M4 and M5, sixteen M5 units around M4 with a dummy at each end, then the release and the keepers
+    # release, then M4 and M5, sixteen M5 units around M4 with a dummy at each end, then the keepers
     set x1 [expr {$hold_x2 + 3}]
-    set row [concat dummy [lrepeat 8 m5] m4 [lrepeat 8 m5] dummy]
     set keeper_h [expr {[tcl::mathfunc::max {*}$keeper_w] / $keeper_nf}]
-    set x [expr {$x1 + 1.145 + ($m5_l + 0.29) / 2.0}]
-    set devices {}
-    foreach kind $row {
+    set x [expr {$x1 + 1.145 + ($release_l + 0.29) / 2.0}]
+    set devices [list [list release $x]]
+    set x [expr {$x + ($release_l + 0.29) / 2.0 + 1 + ($m5_l + 0.29) / 2.0}]
+    foreach kind [concat dummy [lrepeat 8 m5] m4 [lrepeat 8 m5] dummy] {
         lappend devices [list $kind $x]
+        if {$kind eq "m4"} {
+            set m4_x $x
+        } elseif {$kind eq "m5"} {
+            set m5_last $x
+        } elseif {![info exists m5_first]} {
+            set m5_first [expr {$x + 1.6}]
+        }
         set x [expr {$x + 1.6}]
     }
-    set x [expr {$x - 1.6 + ($m5_l + 0.29) / 2.0 + 1 + ($release_l + 0.29) / 2.0}]
-    lappend devices [list release $x]
-    set x [expr {$x + ($release_l + 0.29) / 2.0 + 1}]
+    set x [expr {$x - 1.6 + ($m5_l + 0.29) / 2.0 + 1}]
     set k 0
     foreach w $keeper_w {
         set x [expr {$x + $keeper_nf * ($keeper_l + 0.29) / 2.0}]
@@ -449,10 +466,18 @@ proc draw_weylift_levelup {} {
         incr k
     }
     set pmos_x2 [expr {$x - 1 + 1.145}]
-    lassign [stack $x1 $pmos_x2 VPP [expr {$level + 0.8}] up {gp4 GP6 VPP}] below edge
+
+    # gp4 at the hold row's height, and VPP between gp4 and GP6
+    # The gp4 bands reach only the release and M4 below, and the gates of M5 above, with room for the trunks that
+    # join them and lead to the kick capacitor.
+    set join_x [expr {$m4_x - 0.8}]
+    set kick_trunk [expr {$m5_last + 0.8}]
+    set spans [dict create gp4 [list [expr {$x1 + 0.6}] [expr {$m4_x - 0.2}]]]
+    lassign [stack $x1 $pmos_x2 VPP [expr {$level + 0.8}] {gp4 VPP GP6} $spans] below edge
     set bottom [expr {$edge - 0.2}]
     set top [expr {$bottom + max($keeper_h, $m5_w) + 0.32 + 0.115}]
-    lassign [stack $x1 $pmos_x2 VPP [expr {$top + 0.5}] up {gp4 GP6 VPP}] above pmos_y2
+    set spans [dict create gp4 [list [expr {$m5_first - 0.2}] [expr {$kick_trunk + 0.6}]]]
+    lassign [stack $x1 $pmos_x2 VPP [expr {$top + 0.5}] {gp4 VPP GP6} $spans] above pmos_y2
     foreach device $devices {
         lassign $device kind x w
         switch -glob -- $kind {
@@ -486,6 +511,11 @@ proc draw_weylift_levelup {} {
     }
     set pmos_y2 [expr {$pmos_y2 + 0.2}]
     ring $cell pmos_ring nwell $x1 $level $pmos_x2 $pmos_y2
+
+    # gp4 across the gap between the hold row and the release
+    lassign [dict get $below gp4] y h
+    rect metal2 [expr {$hold_x2 - 0.6}] [expr {$y - $h / 2.0}] [expr {$x1 + 0.6}] [expr {$y + $h / 2.0}]
+    lappend wires [list gp4 [expr {$hold_x2 - 1.6}] [expr {$x1 + 1.6}] $y $h]
 
     # C1, its top plates joined in metal4 below the units, since each unit's bottom plate contact lies beside it
     set level [expr {max($hold_y2, $pmos_y2) + 3}]
@@ -527,12 +557,13 @@ proc draw_weylift_levelup {} {
     via2 $contact_x [expr {$vss_y - $vss_h / 2.0 + 0.1}] [expr {$vss_y + $vss_h / 2.0 - 0.1}]
 
     # metal3 trunks, those of the left half through the units and the hold row, those of the right half through the
-    # units and M4 and M5
+    # units, M5 and C1
     set pins {}
-    foreach {net x} {VSS 3 VDDL 5 gp4 7 VGN1 9 HOLD 11 LINE_BASE 13 LINE_TRIM0 15 LINE_TRIM1 17 LINE_TRIM2 19 LINE_METER 21 METER 23} {
+    foreach {net x} {VSS 3 VDDL 5 VGN1 9 HOLD 11 LINE_BASE 13 LINE_TRIM0 15 LINE_TRIM1 17 LINE_TRIM2 19 LINE_METER 21 METER 23} {
         dict set pins $net [list $x [trunk $net $x]]
     }
-    trunk gp4 [expr {$x1 + 4}]
+    trunk gp4 [expr {($hold_x2 + $x1) / 2.0}]
+    trunk gp4 $join_x
     set gp6_y [trunk GP6 [expr {$x1 + 10}] [list [expr {$bar + 0.4}]]]
     via3 [expr {$x1 + 10}] $bar
     trunk GP6 [expr {$x1 + 26}] [list [expr {$bar + 0.4}]]
@@ -540,8 +571,9 @@ proc draw_weylift_levelup {} {
     set plate_bottom [expr {$plate_y - $c1_side / 2.0 + 1}]
     set vpp_y [trunk VPP [expr {$x1 + 16}] [list $plate_bottom]]
     trunk VPP [expr {$x1 + 22}] [list $plate_bottom]
-    trunk gp4 $kick_x [list [expr {$bar + 0.3}]]
-    via3 $kick_x $bar
+    trunk gp4 $kick_trunk [list [expr {$bar + 0.3}]]
+    via3 $kick_trunk $bar
+    rect metal4 [expr {$kick_trunk - 0.5}] [expr {$bar - 0.5}] $kick_x [expr {$bar + 0.5}]
     dict set pins GP6 [list [expr {$x1 + 10}] $gp6_y]
     dict set pins VPP [list [expr {$x1 + 16}] $vpp_y]
     dict set pins KICK [list [expr {$kick_stub + 1}] $kick_y]
