@@ -355,6 +355,8 @@ proc draw_weylift_levelup {} {
             dict set spans gp4 [list [expr {$from - 0.2}] [expr {$to + 0.2}]]
             set nets {GP6 VSS gp4}
         } else {
+            set from [expr {1.145 + $offset + [lsearch $row meter] * $pitch}]
+            dict set spans METER [list [expr {$from - 0.2}] [expr {$units_x2 - 0.6}]]
             set nets {METER VSS GP6}
         }
         lassign [stack 0 $units_x2 VSS $edge $nets $spans] below edge
@@ -540,7 +542,7 @@ proc draw_weylift_levelup {} {
     set kick_stub [expr {$kick_x + $kick_side / 2.0 + 1.66}]
     rect metal3 [expr {$kick_stub - 0.5}] [expr {$kick_y - 1}] [expr {$kick_stub + 1.5}] [expr {$kick_y + 1}]
 
-    # meter capacitor beside the units, at the height of row A's METER band, its bottom plate on the VSS band below
+    # meter capacitor beside the units, at the height of the METER band, its bottom plate on the VSS band above it
     lassign $meter_band meter_y
     # the bottom plate keeps 1.34 um from other metal3
     set via_x [expr {$units_x2 + 1.2}]
@@ -559,7 +561,7 @@ proc draw_weylift_levelup {} {
     # metal3 trunks, those of the left half through the units and the hold row, those of the right half through the
     # units, M5 and C1
     set pins {}
-    foreach {net x} {VSS 3 VDDL 5 VGN1 9 HOLD 11 LINE_BASE 13 LINE_TRIM0 15 LINE_TRIM1 17 LINE_TRIM2 19 LINE_METER 21 METER 23} {
+    foreach {net x} {VSS 3 VDDL 5 VGN1 9 HOLD 11 LINE_BASE 13 LINE_TRIM0 15 LINE_TRIM1 17 LINE_TRIM2 19 LINE_METER 21} {
         dict set pins $net [list $x [trunk $net $x]]
     }
     trunk gp4 [expr {($hold_x2 + $x1) / 2.0}]
@@ -577,6 +579,7 @@ proc draw_weylift_levelup {} {
     dict set pins GP6 [list [expr {$x1 + 10}] $gp6_y]
     dict set pins VPP [list [expr {$x1 + 16}] $vpp_y]
     dict set pins KICK [list [expr {$kick_stub + 1}] $kick_y]
+    dict set pins METER [list $via_x $meter_y]
 
     # ports
     set index 1

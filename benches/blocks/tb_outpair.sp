@@ -1,21 +1,29 @@
 output pair block bench
 
+.include cells/weylift_translator.spice
+.include cells/weylift_deadtime.spice
+
 * supplies ramp together from zero with M3 on and M6 off
+vvdd vdd 0 pwl(0 0 10u {vdd})
 vvpp vpp 0 pwl(0 0 10u {vpp})
 vvddl vddl 0 pwl(0 0 10u {vddl})
 
 * gate sequence, each edge 5 us after the last
 * GN3 falls, gp6 falls, gp6 rises, GN3 rises
-vgn3_logic gn3_logic 0 pwl(0 1 15u 1 15.002u 0 30u 0 30.002u 1)
-vgp6_logic gp6_logic 0 pwl(0 0 20u 0 20.015u 1 25u 1 25.003u 0)
+* GN3 comes from IN through the kit buffer, the input translator and the dead-time block, whose VGN1 input is held low
+vin input 0 pwl(0 0 15u 0 15.001u {vdd} 30u {vdd} 30.001u 0)
+xbuffer input 0 0 vdd vdd in sky130_fd_sc_hd__buf_2
+xtranslator in inh inhb vdd vddl 0 weylift_translator
+rvgn1 vgn1 0 1k
+xdeadtime inh inhb vgn1 pon gn3 vddl 0 weylift_deadtime
 
-* gp6 falls over 15 ns as the trimmed legs discharge it and rises over 3 ns through M5
+* the one-shot's input on PON
+cload_pon pon 0 30f
+
+* gp6 falls over 15 ns as the trimmed legs discharge it and rises over 3 ns through M5, through a driver of 1 kOhm
 * 3.3 V is about the gate drive at which M6 gives 150 mV at 1 mA
-bgn3 gn3_source 0 v=v(vddl)*v(gn3_logic)
+vgp6_logic gp6_logic 0 pwl(0 0 20u 0 20.015u 1 25u 1 25.003u 0)
 bgp6 gp6_source 0 v=v(vpp)-3.3*v(gp6_logic)
-
-* drivers of 1 kOhm
-rgn3 gn3_source gn3 1k
 rgp6 gp6_source gp6 1k
 
 xdut gp6 gn3 out vpp 0 weylift_outpair
