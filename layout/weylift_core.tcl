@@ -335,8 +335,8 @@ proc draw_weylift_levelup {} {
     set row_b {dummy base trim2 match match match match match match match match match match match match match match match trim2 base dummy}
     set drain_net {base GP6 trim0 GP6 trim1 GP6 trim2 GP6 meter METER match gp4 dummy VSS}
     set line_net {base LINE_BASE trim0 LINE_TRIM0 trim1 LINE_TRIM1 trim2 LINE_TRIM2 meter LINE_METER match VSS dummy VSS}
-    set unit_right [expr {1.145 + ([llength $row_a] - 1) * $pitch + $cascode_l + $limit_l + 0.58}]
-    set units_x2 [expr {$unit_right + 1.145}]
+    # Every row's outer contact columns sit 1.145 um inside its ring's centre line.
+    set units_x2 [expr {1.145 + ([llength $row_a] - 1) * $pitch + $cascode_l + $limit_l + 0.58 + 1.145}]
     set count {base 0 trim1 0 trim2 0 match 0}
     set edge 0.8
     foreach row [list $row_a $row_b] offset [list 0 [expr {$pitch / 2}]] {
@@ -448,14 +448,13 @@ proc draw_weylift_levelup {} {
     set x [expr {$x1 + 1.145 + ($release_l + 0.29) / 2.0}]
     set devices [list [list release $x]]
     set x [expr {$x + ($release_l + 0.29) / 2.0 + 1 + ($m5_l + 0.29) / 2.0}]
+    set m5_first [expr {$x + 1.6}]
     foreach kind [concat dummy [lrepeat 8 m5] m4 [lrepeat 8 m5] dummy] {
         lappend devices [list $kind $x]
         if {$kind eq "m4"} {
             set m4_x $x
         } elseif {$kind eq "m5"} {
             set m5_last $x
-        } elseif {![info exists m5_first]} {
-            set m5_first [expr {$x + 1.6}]
         }
         set x [expr {$x + 1.6}]
     }
@@ -524,7 +523,7 @@ proc draw_weylift_levelup {} {
     set bar [expr {$level + 1}]
     set plate_y [expr {$level + 3 + 0.2 + $c1_side / 2.0}]
     set x [expr {0.2 + $c1_side / 2.0}]
-    foreach unit {c1a c1b c1c} {
+    foreach c1 {c1a c1b c1c} {
         mim $cell ${cell}_c1 $c1_side $x $plate_y
         rect metal4 [expr {$x - 2}] [expr {$bar - 0.8}] [expr {$x + 2}] [expr {$plate_y - $c1_side / 2.0 + 1}]
         lappend c1_x $x
@@ -598,7 +597,7 @@ proc draw_weylift_core {} {
     load weylift_core
     box values 0 0 0 0
     getcell weylift_levelup child 0 0
-    box values [expr {$right}]i 0 [expr {$right}]i 0
+    box values ${right}i 0 ${right}i 0
     box move e 6um
     box move n 20um
     getcell weylift_outpair child 0 0

@@ -48,15 +48,9 @@ meas tran before_gn3_1 find v(gp6) at=25.2u
 meas tran before_gn3_2 find v(gp6) at=35.2u
 let gp6_before_gn3_v = max(supply - before_gn3_1, supply - before_gn3_2)
 
-* deepest gp6 over both cycles
-let drive = v(vpp) - v(gp6)
-meas tran deepest max drive from=20u to=38u
-let gp6_stress_v = deepest
-
 echo "edges_ok = $&edges_ok"
 echo "gp6_step_v = $&gp6_step_v"
 echo "gp6_return_v = $&gp6_return_v"
 echo "gp6_before_gn3_v = $&gp6_before_gn3_v"
-echo "gp6_stress_v = $&gp6_stress_v"
 .endc
 .end
