@@ -4,7 +4,7 @@ CORNER ?= tt
 SAMPLES ?= 0
 PYTHON ?= python3
 JOBS ?= 3
-LAYOUT_CELLS = weylift_outpair
+LAYOUT_CELLS = weylift_outpair weylift_levelup weylift_core
 
 .PHONY: all deps signoff test sim long-hold plots layout lock clean
 

@@ -80,6 +80,158 @@ proc pin {name index x y} {
     port make $index
 }
 
+# cells that are drawn once at the origin and placed wherever they are needed
+proc part {cell type parameters} {
+    global drawn
+    if {[info exists drawn($cell)]} {
+        return
+    }
+    set drawn($cell) 1
+    load $cell
+    box values 0 0 0 0
+    set defaults [sky130::sky130_fd_pr__${type}_defaults]
+    sky130::sky130_fd_pr__${type}_draw [dict merge $defaults $parameters]
+}
+
+proc put {parent cell x y} {
+    load $parent
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+}
+
+# A device with its gate contacts on top only, placed by the bottom of its diffusion. The generator centres such a
+# device on its bounding box, which moves the diffusion down by half the gate contact's reach.
+proc mos {parent cell type x bottom parameters} {
+    set w [dict get $parameters w]
+    set l [dict get $parameters l]
+    set nf [expr {[dict exists $parameters nf] ? [dict get $parameters nf] : 1}]
+    if {[string match pfet* $type]} {
+        set reach 0.32
+        set shift 0.18
+    } else {
+        set reach 0.275
+        set shift 0.155
+    }
+    part $cell $type [dict merge {guard 0 botc 0} $parameters]
+    put $parent $cell $x [expr {$bottom + $w / 2.0 + $shift}]
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$x + ($i + 0.5 - $nf / 2.0) * ($l + 0.29)}]
+    }
+    return [dict create columns [columns $x $nf $l] gates $gates middle [expr {$bottom + $w / 2.0}] \
+        top [expr {$bottom + $w}] contact [expr {$bottom + $w + $reach}]]
+}
+
+# leg unit, a cascode and its limiter sharing the inner diffusion column, placed by its drain column
+proc unit {parent x bottom w cascode_l limit_l} {
+    set cascode_x [expr {$x + ($cascode_l + 0.29) / 2.0}]
+    set limit_x [expr {$x + $cascode_l + 0.29 + ($limit_l + 0.29) / 2.0}]
+    set cascode [mos $parent ${parent}_unit_cascode nfet_g5v0d10v5 $cascode_x $bottom [dict create w $w l $cascode_l]]
+    set limit [mos $parent ${parent}_unit_limit nfet_g5v0d10v5 $limit_x $bottom [dict create w $w l $limit_l]]
+    lassign [dict get $cascode columns] drain inner
+    lassign [dict get $limit columns] - source
+    return [dict create drain $drain inner $inner source $source cascode $cascode_x limit $limit_x \
+        middle [dict get $cascode middle] contact [dict get $cascode contact]]
+}
+
+# tap ring of the kit's generator, with metal1 on its left and right sides only, so that wires cross its top and bottom
+proc ring {parent instance well x1 y1 x2 y2} {
+    load ${parent}_$instance
+    box values 0 0 0 0
+    if {$well eq "nwell"} {
+        set types {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}
+    } else {
+        set types {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}
+    }
+    tech unlock *
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sky130::ruleset $types {viagl 100 viagr 100}]
+    tech revert
+    put $parent ${parent}_$instance [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+}
+
+proc width {net} {
+    switch -- $net {
+        GP6 - VPP {return 2.0}
+        VSS {return 1.2}
+        default {return 0.8}
+    }
+}
+
+# Metal2 bands of a group, stacked upwards from an edge. The ring's own net reaches the ring's sides, with a via on
+# each, a net given in spans covers only its own stretch, and gp4 keeps twice the spacing, since every femtofarad
+# on it weakens the kick.
+proc stack {x1 x2 ring edge nets {spans {}}} {
+    global wires
+    set found {}
+    foreach net $nets {
+        set h [width $net]
+        set clear [expr {$net eq "gp4" ? 0.6 : 0}]
+        set y [expr {$edge + $clear + $h / 2.0}]
+        set edge [expr {$edge + 2 * $clear + $h + 0.6}]
+        set y1 [expr {$y - $h / 2.0}]
+        set y2 [expr {$y + $h / 2.0}]
+        if {$net eq $ring} {
+            rect metal2 $x1 $y1 $x2 $y2
+            via1 $x1 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
+            via1 $x2 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
+            lappend wires [list $net $x1 $x2 $y $h]
+        } else {
+            lassign [expr {[dict exists $spans $net] ? [dict get $spans $net] : [list [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]]}] from to
+            rect metal2 $from $y1 $to $y2
+            lappend wires [list $net [expr {$from - 0.6}] [expr {$to + 0.6}] $y $h]
+        }
+        dict set found $net [list $y $h]
+    }
+    return [list $found $edge]
+}
+
+# metal1 from a device to its band, with a via in the band
+proc tap {x from band} {
+    lassign $band y h
+    rect metal1 [expr {$x - 0.115}] [expr {min($from, $y)}] [expr {$x + 0.115}] [expr {max($from, $y)}]
+    via1 $x [expr {$y - $h / 2.0 + 0.1}] [expr {$y + $h / 2.0 - 0.1}]
+}
+
+# metal3 at x through every band of the net that reaches x, with a via in each, returning the first band's height
+proc trunk {net x {ends {}}} {
+    global wires
+    set first {}
+    foreach wire $wires {
+        lassign $wire name x1 x2 y h
+        if {$name ne $net || $x < $x1 + 1 || $x > $x2 - 1} {
+            continue
+        }
+        via2 $x [expr {$y - $h / 2.0 + 0.1}] [expr {$y + $h / 2.0 - 0.1}]
+        lappend ends [expr {$y - $h / 2.0}] [expr {$y + $h / 2.0}]
+        if {$first eq ""} {
+            set first $y
+        }
+    }
+    rect metal3 [expr {$x - 0.4}] [tcl::mathfunc::min {*}$ends] [expr {$x + 0.4}] [tcl::mathfunc::max {*}$ends]
+    return $first
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# an inner net's name on a short piece of metal1 over its contact column
+proc name {net x y} {
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.3}] [expr {$x + 0.115}] [expr {$y + 0.3}]
+    label $net c metal1
+}
+
+proc tag {net x y layer} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $net c $layer
+}
+
+# MIM unit placed by the centre of its capacitor layer, which the generator draws 0.73 um left of the cell's origin
+proc mim {parent cell side x y} {
+    part $cell cap_mim_m3_1 [dict create w $side l $side]
+    put $parent $cell [expr {$x + 0.73}] $y
+}
+
 proc draw_weylift_outpair {} {
     load weylift_outpair
 
@@ -91,13 +243,14 @@ proc draw_weylift_outpair {} {
     lassign [columns 0 $nf6 $l6] source_left drain source_right
     set ring6 [ring_side $nf6 $l6]
 
-    # output NMOS M3, drain towards M6
-    set x3 6
+    # output NMOS M3, a finger on each side of the shared drain
+    set nf3 2
+    set x3 6.5
     set l3 1
     set w3 8
-    device weylift_outpair m3 nfet_g5v0d10v5 $x3 0 [dict create w $w3 l $l3 viagl 100 viagr 100]
-    lassign [columns $x3 1 $l3] drain3 source3
-    set ring3 [ring_side 1 $l3]
+    device weylift_outpair m3 nfet_g5v0d10v5 $x3 0 [dict create w $w3 l $l3 nf $nf3 viagl 100 viagr 100]
+    lassign [columns $x3 $nf3 $l3] source3_left drain3 source3
+    set ring3 [ring_side $nf3 $l3]
 
     # metal2 bands of 2 um, OUT and VPP in turn along M6, the middle OUT band carried on to M3
     set out_bands {}
@@ -117,7 +270,7 @@ proc draw_weylift_outpair {} {
     }
     set vss_bands {-3 3}
     foreach y $vss_bands {
-        band [expr {$x3 - $ring3 - 0.3}] [expr {$x3 + $ring3 + 0.3}] $y [list [expr {$x3 - $ring3}] $source3 [expr {$x3 + $ring3}]]
+        band [expr {$x3 - $ring3 - 0.3}] [expr {$x3 + $ring3 + 0.3}] $y [list [expr {$x3 - $ring3}] $source3_left $source3 [expr {$x3 + $ring3}]]
     }
 
     # M3's drain meets OUT over 3.2 um between the VSS bands, ten vias for 2.9 mA
@@ -135,7 +288,7 @@ proc draw_weylift_outpair {} {
     set contact6 [expr {$w6 / 2.0 + 0.32}]
     gate 0 [gate_row $nf6 $l6] $contact6 [expr {$contact6 + 0.69}] -3
     set contact3 [expr {$w3 / 2.0 + 0.275}]
-    gate $x3 [gate_row 1 $l3] $contact3 [expr {$contact3 + 0.69}] [expr {$x3 + 3}]
+    gate $x3 [gate_row $nf3 $l3] $contact3 [expr {$contact3 + 0.69}] [expr {$x3 + 3}]
 
     # ports on the straps
     pin GP6 1 -3 0
@@ -143,6 +296,311 @@ proc draw_weylift_outpair {} {
     pin OUT 3 $drain 0
     pin VPP 4 $vpp_strap 3
     pin VSS 5 $source3 3
+}
+
+proc draw_weylift_levelup {} {
+    global wires
+    set cell weylift_levelup
+    set wires {}
+    load $cell
+
+    # sizes as in the schematic
+    set unit_w 3
+    set cascode_l 1
+    set limit_l 2
+    set m5_w 2
+    set m5_l 0.5
+    set release_w 1
+    set release_l 2
+    set keeper_w {20 20}
+    set keeper_nf 4
+    set keeper_l 0.5
+    set restore_w 5
+    set restore_l 10
+    set m1_w 5
+    set m1_l 0.5
+    set hold_w 1
+    set hold_l 0.5
+    set reference_l 2
+    set references 16
+    set c1_side 27
+    set meter_side 10.2
+    set kick_side 11
+
+    # leg and match units
+    # Two rows of one orientation with a dummy unit at each end. The lower row holds the legs around the meter's
+    # replica, the upper one the fifteen match units between the last legs, next to the rest of gp4.
+    set pitch 4.4
+    set row_a {dummy base base base trim2 base base trim1 base base meter trim0 base base trim1 base base trim2 base base base dummy}
+    set row_b {dummy base trim2 match match match match match match match match match match match match match match match trim2 base dummy}
+    set drain_net {base GP6 trim0 GP6 trim1 GP6 trim2 GP6 meter METER match gp4 dummy VSS}
+    set line_net {base LINE_BASE trim0 LINE_TRIM0 trim1 LINE_TRIM1 trim2 LINE_TRIM2 meter LINE_METER match VSS dummy VSS}
+    # Every row's outer contact columns sit 1.145 um inside its ring's centre line.
+    set units_x2 [expr {1.145 + ([llength $row_a] - 1) * $pitch + $cascode_l + $limit_l + 0.58 + 1.145}]
+    set count {base 0 trim1 0 trim2 0 match 0}
+    set edge 0.8
+    foreach row [list $row_a $row_b] offset [list 0 [expr {$pitch / 2}]] {
+        set lines VDDL
+        foreach kind $row {
+            if {[dict get $line_net $kind] ni $lines} {
+                lappend lines [dict get $line_net $kind]
+            }
+        }
+        # VSS between GP6 and the nets that it would disturb
+        set spans {}
+        set matches [lsearch -all $row match]
+        if {$matches ne ""} {
+            set from [expr {1.145 + $offset + [lindex $matches 0] * $pitch}]
+            set to [expr {1.145 + $offset + [lindex $matches end] * $pitch}]
+            dict set spans gp4 [list [expr {$from - 0.2}] [expr {$to + 0.2}]]
+            set nets {GP6 VSS gp4}
+        } else {
+            set from [expr {1.145 + $offset + [lsearch $row meter] * $pitch}]
+            dict set spans METER [list [expr {$from - 0.2}] [expr {$units_x2 - 0.6}]]
+            set nets {METER VSS GP6}
+        }
+        lassign [stack 0 $units_x2 VSS $edge $nets $spans] below edge
+        set bottom [expr {$edge - 0.2}]
+        set top [expr {$bottom + $unit_w + 0.275 + 0.115}]
+        lassign [stack 0 $units_x2 VSS [expr {$top + 0.5}] [concat [lsearch -all -inline -not $lines VSS] VSS]] above edge
+        set x [expr {1.145 + $offset}]
+        foreach kind $row {
+            set u [unit $cell $x $bottom $unit_w $cascode_l $limit_l]
+            tap [dict get $u drain] [dict get $u middle] [dict get $below [dict get $drain_net $kind]]
+            tap [dict get $u source] [dict get $u middle] [dict get $below VSS]
+            tap [dict get $u limit] [dict get $u contact] [dict get $above [dict get $line_net $kind]]
+            if {$kind eq "dummy"} {
+                tap [dict get $u inner] [dict get $u middle] [dict get $below VSS]
+                tap [dict get $u cascode] [dict get $u contact] [dict get $above VSS]
+            } else {
+                tap [dict get $u cascode] [dict get $u contact] [dict get $above VDDL]
+                switch -- $kind {
+                    base - trim1 - trim2 {
+                        set inner leg_${kind}[expr {$kind eq "base" ? "" : "_"}][dict get $count $kind]
+                        dict incr count $kind
+                    }
+                    match {
+                        set inner match_[dict get $count match]
+                        dict incr count match
+                    }
+                    default {
+                        set inner leg_$kind
+                    }
+                }
+                name $inner [dict get $u inner] [dict get $u middle]
+            }
+            set x [expr {$x + $pitch}]
+        }
+        if {"meter" in $row} {
+            set meter_band [dict get $below METER]
+            set meter_vss [dict get $below VSS]
+        }
+    }
+    set units_y2 [expr {$edge + 0.2}]
+    ring $cell units_ring pwell 0 0 $units_x2 $units_y2
+
+    # hold leg and restore path, on one row
+    # The references come first, then the hold leg and the restore path, whose gp4 columns end the row next to M5.
+    set level [expr {$units_y2 + 3}]
+    set reference_x [expr {1.145 + $references * ($reference_l + 0.29) / 2.0}]
+    set hold_x [expr {$reference_x + $references * ($reference_l + 0.29) / 2.0 + $hold_l + 0.29}]
+    set m1_x [expr {$hold_x + $hold_l + 0.29 + 1 + ($m1_l + 0.29) / 2.0}]
+    set restore_x [expr {$m1_x + ($m1_l + $restore_l) / 2.0 + 0.29}]
+    set hold_x2 [expr {$restore_x + ($restore_l + 0.29) / 2.0 + 1.145}]
+    set spans [dict create gp4 [list [expr {$hold_x + $hold_l + 0.09}] [expr {$hold_x2 - 0.6}]]]
+    lassign [stack 0 $hold_x2 VSS [expr {$level + 0.8}] {gp4 hold_source VSS} $spans] below edge
+    set bottom [expr {$edge - 0.2}]
+    set reference [mos $cell ${cell}_reference nfet_g5v0d10v5 $reference_x $bottom [dict create w $hold_w l $reference_l nf $references]]
+    set hold [mos $cell ${cell}_hold nfet_g5v0d10v5 $hold_x $bottom [dict create w $hold_w l $hold_l nf 2]]
+    set m1 [mos $cell ${cell}_m1 nfet_g5v0d10v5 $m1_x $bottom [dict create w $m1_w l $m1_l]]
+    set restore [mos $cell ${cell}_restore nfet_g5v0d10v5 $restore_x $bottom [dict create w $restore_w l $restore_l]]
+    set top [expr {$bottom + max($restore_w, $m1_w) + 0.275 + 0.115}]
+    lassign [stack 0 $hold_x2 VSS [expr {$top + 0.5}] {VDDL VGN1 HOLD VSS}] above hold_y2
+
+    set k 0
+    foreach x [dict get $reference columns] {
+        tap $x [dict get $reference middle] [dict get $below [expr {$k % 2 ? "VSS" : "hold_source"}]]
+        incr k
+    }
+    foreach x [dict get $reference gates] {
+        tap $x [dict get $reference contact] [dict get $above VSS]
+    }
+    lassign [dict get $hold columns] source inner drain
+    lassign [dict get $hold gates] switch cascode
+    tap $drain [dict get $hold middle] [dict get $below gp4]
+    tap $switch [dict get $hold contact] [dict get $above HOLD]
+    tap $cascode [dict get $hold contact] [dict get $above VDDL]
+    name hold_drain $inner [dict get $hold middle]
+    tag hold_source $source [lindex [dict get $below hold_source] 0] metal2
+    tag gp4 $drain [lindex [dict get $below gp4] 0] metal2
+    tap [lindex [dict get $m1 columns] 0] [dict get $m1 middle] [dict get $below VSS]
+    tap [dict get $m1 gates] [dict get $m1 contact] [dict get $above VGN1]
+    lassign [dict get $restore columns] inner drain
+    tap $drain [dict get $restore middle] [dict get $below gp4]
+    tap [dict get $restore gates] [dict get $restore contact] [dict get $above VDDL]
+    name restore $inner [dict get $restore middle]
+    set hold_y2 [expr {$hold_y2 + 0.2}]
+    ring $cell hold_ring pwell 0 $level $hold_x2 $hold_y2
+
+    # release, then M4 and M5, sixteen M5 units around M4 with a dummy at each end, then the keepers
+    set x1 [expr {$hold_x2 + 3}]
+    set keeper_h [expr {[tcl::mathfunc::max {*}$keeper_w] / $keeper_nf}]
+    set x [expr {$x1 + 1.145 + ($release_l + 0.29) / 2.0}]
+    set devices [list [list release $x]]
+    set x [expr {$x + ($release_l + 0.29) / 2.0 + 1 + ($m5_l + 0.29) / 2.0}]
+    set m5_first [expr {$x + 1.6}]
+    foreach kind [concat dummy [lrepeat 8 m5] m4 [lrepeat 8 m5] dummy] {
+        lappend devices [list $kind $x]
+        if {$kind eq "m4"} {
+            set m4_x $x
+        } elseif {$kind eq "m5"} {
+            set m5_last $x
+        }
+        set x [expr {$x + 1.6}]
+    }
+    set x [expr {$x - 1.6 + ($m5_l + 0.29) / 2.0 + 1}]
+    set k 0
+    foreach w $keeper_w {
+        set x [expr {$x + $keeper_nf * ($keeper_l + 0.29) / 2.0}]
+        lappend devices [list keeper_$k $x $w]
+        set x [expr {$x + $keeper_nf * ($keeper_l + 0.29) / 2.0 + 1}]
+        incr k
+    }
+    set pmos_x2 [expr {$x - 1 + 1.145}]
+
+    # gp4 at the hold row's height, and VPP between gp4 and GP6
+    # The gp4 bands reach only the release and M4 below, and the gates of M5 above, with room for the trunks that
+    # join them and lead to the kick capacitor.
+    set join_x [expr {$m4_x - 0.8}]
+    set kick_trunk [expr {$m5_last + 0.8}]
+    set spans [dict create gp4 [list [expr {$x1 + 0.6}] [expr {$m4_x - 0.2}]]]
+    lassign [stack $x1 $pmos_x2 VPP [expr {$level + 0.8}] {gp4 VPP GP6} $spans] below edge
+    set bottom [expr {$edge - 0.2}]
+    set top [expr {$bottom + max($keeper_h, $m5_w) + 0.32 + 0.115}]
+    set spans [dict create gp4 [list [expr {$m5_first - 0.2}] [expr {$kick_trunk + 0.6}]]]
+    lassign [stack $x1 $pmos_x2 VPP [expr {$top + 0.5}] {gp4 VPP GP6} $spans] above pmos_y2
+    foreach device $devices {
+        lassign $device kind x w
+        switch -glob -- $kind {
+            dummy - m4 - m5 {
+                set d [mos $cell ${cell}_m5 pfet_g5v0d10v5 $x $bottom [dict create w $m5_w l $m5_l]]
+                lassign [dict get $d columns] drain source
+                set nets [dict get {dummy {VPP VPP} m4 {gp4 gp4} m5 {GP6 gp4}} $kind]
+                tap $drain [dict get $d middle] [dict get $below [lindex $nets 0]]
+                tap $source [dict get $d middle] [dict get $below VPP]
+                tap $x [dict get $d contact] [dict get $above [lindex $nets 1]]
+            }
+            release {
+                set d [mos $cell ${cell}_release pfet_g5v0d10v5 $x $bottom [dict create w $release_w l $release_l]]
+                lassign [dict get $d columns] drain source
+                tap $drain [dict get $d middle] [dict get $below gp4]
+                tap $source [dict get $d middle] [dict get $below VPP]
+                tap $x [dict get $d contact] [dict get $above GP6]
+            }
+            keeper_* {
+                set d [mos $cell ${cell}_$kind pfet_g5v0d10v5 $x $bottom [dict create w [expr {double($w) / $keeper_nf}] l $keeper_l nf $keeper_nf]]
+                set k 0
+                foreach column [dict get $d columns] {
+                    tap $column [dict get $d middle] [dict get $below [expr {$k % 2 ? "GP6" : "VPP"}]]
+                    incr k
+                }
+                foreach gate [dict get $d gates] {
+                    tap $gate [dict get $d contact] [dict get $above VPP]
+                }
+            }
+        }
+    }
+    set pmos_y2 [expr {$pmos_y2 + 0.2}]
+    ring $cell pmos_ring nwell $x1 $level $pmos_x2 $pmos_y2
+
+    # gp4 across the gap between the hold row and the release
+    lassign [dict get $below gp4] y h
+    rect metal2 [expr {$hold_x2 - 0.6}] [expr {$y - $h / 2.0}] [expr {$x1 + 0.6}] [expr {$y + $h / 2.0}]
+    lappend wires [list gp4 [expr {$hold_x2 - 1.6}] [expr {$x1 + 1.6}] $y $h]
+
+    # C1, its top plates joined in metal4 below the units, since each unit's bottom plate contact lies beside it
+    set level [expr {max($hold_y2, $pmos_y2) + 3}]
+    set bar [expr {$level + 1}]
+    set plate_y [expr {$level + 3 + 0.2 + $c1_side / 2.0}]
+    set x [expr {0.2 + $c1_side / 2.0}]
+    foreach c1 {c1a c1b c1c} {
+        mim $cell ${cell}_c1 $c1_side $x $plate_y
+        rect metal4 [expr {$x - 2}] [expr {$bar - 0.8}] [expr {$x + 2}] [expr {$plate_y - $c1_side / 2.0 + 1}]
+        lappend c1_x $x
+        set x [expr {$x + $c1_side + 1.86 + 1.5}]
+    }
+    rect metal4 [expr {[lindex $c1_x 0] - 2}] [expr {$bar - 0.8}] [expr {[lindex $c1_x end] + 2}] [expr {$bar + 0.8}]
+    rect metal3 [expr {[lindex $c1_x 0] - $c1_side / 2.0}] [expr {$plate_y - $c1_side / 2.0 - 0.2}] \
+        [expr {[lindex $c1_x end] + $c1_side / 2.0}] [expr {$plate_y - $c1_side / 2.0 + 2}]
+
+    # kick capacitor beside C1, its top plate on gp4 from below
+    set kick_x [expr {$x - $c1_side / 2.0 + $kick_side / 2.0}]
+    set kick_y [expr {$level + 3 + 0.2 + $kick_side / 2.0}]
+    mim $cell ${cell}_kick $kick_side $kick_x $kick_y
+    rect metal4 [expr {$kick_x - 1.5}] [expr {$bar - 0.5}] [expr {$kick_x + 1.5}] [expr {$kick_y - $kick_side / 2.0 + 1}]
+    set kick_stub [expr {$kick_x + $kick_side / 2.0 + 1.66}]
+    rect metal3 [expr {$kick_stub - 0.5}] [expr {$kick_y - 1}] [expr {$kick_stub + 1.5}] [expr {$kick_y + 1}]
+
+    # meter capacitor beside the units, at the height of the METER band, its bottom plate on the VSS band above it
+    lassign $meter_band meter_y
+    # the bottom plate keeps 1.34 um from other metal3
+    set via_x [expr {$units_x2 + 1.2}]
+    set meter_x [expr {$via_x + 0.4 + 1.5 + 0.2 + $meter_side / 2.0}]
+    mim $cell ${cell}_meter $meter_side $meter_x $meter_y
+    rect metal2 [expr {$units_x2 - 1}] [expr {$meter_y - 0.4}] [expr {$via_x + 0.4}] [expr {$meter_y + 0.4}]
+    via2 $via_x [expr {$meter_y - 0.3}] [expr {$meter_y + 0.3}]
+    rect metal3 [expr {$via_x - 0.4}] [expr {$meter_y - 0.4}] [expr {$via_x + 0.4}] [expr {$meter_y + 0.4}]
+    via3 $via_x $meter_y
+    rect metal4 [expr {$via_x - 0.4}] [expr {$meter_y - 0.8}] [expr {$meter_x - $meter_side / 2.0 + 1}] [expr {$meter_y + 0.8}]
+    lassign $meter_vss vss_y vss_h
+    set contact_x [expr {$meter_x + $meter_side / 2.0 + 0.83}]
+    rect metal2 $units_x2 [expr {$vss_y - $vss_h / 2.0}] [expr {$contact_x + 0.5}] [expr {$vss_y + $vss_h / 2.0}]
+    via2 $contact_x [expr {$vss_y - $vss_h / 2.0 + 0.1}] [expr {$vss_y + $vss_h / 2.0 - 0.1}]
+
+    # metal3 trunks, those of the left half through the units and the hold row, those of the right half through the
+    # units, M5 and C1
+    set pins {}
+    foreach {net x} {VSS 3 VDDL 5 VGN1 9 HOLD 11 LINE_BASE 13 LINE_TRIM0 15 LINE_TRIM1 17 LINE_TRIM2 19 LINE_METER 21} {
+        dict set pins $net [list $x [trunk $net $x]]
+    }
+    trunk gp4 [expr {($hold_x2 + $x1) / 2.0}]
+    trunk gp4 $join_x
+    set gp6_y [trunk GP6 [expr {$x1 + 10}] [list [expr {$bar + 0.4}]]]
+    via3 [expr {$x1 + 10}] $bar
+    trunk GP6 [expr {$x1 + 26}] [list [expr {$bar + 0.4}]]
+    via3 [expr {$x1 + 26}] $bar
+    set plate_bottom [expr {$plate_y - $c1_side / 2.0 + 1}]
+    set vpp_y [trunk VPP [expr {$x1 + 16}] [list $plate_bottom]]
+    trunk VPP [expr {$x1 + 22}] [list $plate_bottom]
+    trunk gp4 $kick_trunk [list [expr {$bar + 0.3}]]
+    via3 $kick_trunk $bar
+    rect metal4 [expr {$kick_trunk - 0.5}] [expr {$bar - 0.5}] $kick_x [expr {$bar + 0.5}]
+    dict set pins GP6 [list [expr {$x1 + 10}] $gp6_y]
+    dict set pins VPP [list [expr {$x1 + 16}] $vpp_y]
+    dict set pins KICK [list [expr {$kick_stub + 1}] $kick_y]
+    dict set pins METER [list $via_x $meter_y]
+
+    # ports
+    set index 1
+    foreach net {VGN1 KICK HOLD LINE_BASE LINE_TRIM0 LINE_TRIM1 LINE_TRIM2 LINE_METER METER GP6 VPP VDDL VSS} {
+        lassign [dict get $pins $net] x y
+        pin $net $index $x $y
+        incr index
+    }
+}
+
+# both blocks side by side, for the datasheet's picture only
+proc draw_weylift_core {} {
+    load weylift_levelup
+    select top cell
+    set right [lindex [box values] 2]
+    load weylift_core
+    box values 0 0 0 0
+    getcell weylift_levelup child 0 0
+    box values ${right}i 0 ${right}i 0
+    box move e 6um
+    box move n 20um
+    getcell weylift_outpair child 0 0
 }
 
 proc write_views {cell} {
@@ -157,7 +615,7 @@ if {[catch {
     file delete -force build/layout
     file mkdir build/layout
     cd build/layout
-    foreach cell {weylift_outpair} {
+    foreach cell {weylift_outpair weylift_levelup weylift_core} {
         draw_$cell
         write_views $cell
     }
