@@ -24,7 +24,7 @@ A first translator buffered YB from the cross-coupled node that only the VDD-sid
 
 ## Time-step error at the end of VGN2
 
-VGN2 ends when the meter node, discharged as a slow linear ramp, crosses its trip point. With ngspice's default tolerance the steps grew so long on that ramp that the end of VGN2 moved by up to 1.4 ns from one code to the next. The gp6 step bench showed the same fault again without the tighter tolerance, 0.1 to 0.3 V between two identical edges. Reltol is set to 1e-4 once, in the [spice] section of each sign-off configuration, which holds VGN2 to within 0.05 ns of the fine-step result.
+VGN2 ends when the meter node, discharged as a slow linear ramp, crosses its trip point. With ngspice's default tolerance the steps grew so long on that ramp that the end of VGN2 moved by up to 1.4 ns from one code to the next. The gp6 step bench showed the same fault again without the tighter tolerance, 0.1 to 0.3 V between two identical edges. Without it tb_levelup let VGN2 run on until gp6 reached VSS at the slow corner and VPP 9 V, and gave steps 2 times apart on two identical sequences. Reltol is set to 1e-4 once, in the [spice] section of each sign-off configuration, which holds VGN2 to within 0.05 ns of the fine-step result and the gp6 step to within 4 mV between sequences.
 
 ## Meter reset after a short low pulse
 
