@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor cut. The first table answers the plan review's twelve findings, by their number and title there. The second table holds the cases of the second review that held for the plan, in short. Each row names the bench, test or make target that covers it and its result, or says that the part is not built yet. Results name their run in the README's table of results, and all of them are schematic.
+The plan was reviewed twice before and during the first transistor cut, then the first cut itself was reviewed, and then the plan as changed for it. The plan review's and the later reviews' findings are answered by their number and title there, the second review's cases in short. Each row names the bench, row, test or make target that covers each finding with its result. The binding figures are those of the README's results table. Figures quoted here name their run, and say whether they come from the schematic or the extracted core.
 
 Plan review
 -----------
@@ -19,22 +19,22 @@ Plan review
      - M6 drain leakage dominates the static current
      - tb_static (each device's share, M6 first), tb_m6_leakage
      - serious
-     - M6 stays at 40 um. At the fast corner and VPP 9 V it leaks 70.7 nA alone, above its 65 nA budget, while the whole macro draws 72 nA with IN low, inside the 100 nA limit. A 36 um M6 met the share but lost the slow trim.
+     - M6 is two 30 um fingers at L 0.6 um, whose length bin leaks a third of the 0.5 um bin's. tb_m6_leakage gives 54.4 nA at the fast corner and VPP 9 V, inside its 65 nA share (m6_leakage_budget row). tb_static now takes each block's share from a VPP source of its own: with IN low the output pair draws 54.3 nA and the level-up stage 1.2 nA at the fast corner (schematic, `signoff sim signoff/weylift.toml tb_static --corner fast`).
    * - 2
      - No rail-gated device makes a 30 nA hold leg, and leg leakage pulls gp6 down
      - tb_static, tb_glitch (gp6 2 us after each pulse), make long-hold
      - serious
-     - A switched hold leg of off leg switches, and twelve disabled leg units on gp4 whose drain leakage follows the legs' own. In the 50 ms IN-low hold the gate drive stays within 2 mV of zero at every corner and VPP 9 and 10 V.
+     - A switched hold leg of off switches, and fifteen disabled leg units on gp4 whose leakage follows the legs' own, which M5 returns sixteen times over. The IN-low gate drive of the 50 ms hold is in doc/long_hold.md for every corner and crossing.
    * - 3
      - The charge budget left out M5 fighting the legs
      - trimmed_part (overhead_pct)
      - serious
-     - VGN2 starts after VGN1 has ended, so M5 and the legs never conduct together by design. The safe-region sweep of C1 and T7 is not built yet.
+     - M5 did conduct with the legs: the first cut left gp4 1.85 to 2.74 V below VPP when VGN2 started (finding 14). The end of the rising VGN1 now kicks gp4 to VPP through a capacitor, and trimmed_part prints the charge through M5 during VGN2 (m5_charge_pc), at most 0.002 pC on the schematic at tt, slow and fast. The charge is the third axis of `make safe-region` (doc/safe_region.md).
    * - 4
      - A long OUT-high hold could end in overstress
      - trimmed_part (stress_v over the 200 us hold), make long-hold
      - serious
-     - Longer leg switches and a 40 um off PMOS keeper make the net leakage a pull-up at the fast corner and near zero at tt. At the slow corner a pull-down of about 1 pA remains, which is still open.
+     - A PMOS mirror returns three times the leakage of ten disabled leg units to gp6, so the net leakage in the OUT-high state is a pull-up at every corner and crossing (doc/long_hold.md, with the longest OUT-high time).
    * - 5
      - Short input pulses could start a sequence inside another
      - tb_glitch
@@ -52,9 +52,9 @@ Plan review
      - The tester steps codes upward and stops at the first pass, and sweep_stress_v covers those codes only.
    * - 8
      - Mismatch checked only at tt misses the corner shift
-     - drop_trimmed_mismatch and gate_stress_mismatch rows
+     - drop_trimmed_mismatch, gate_stress_mismatch and table_stress_mismatch rows
      - serious
-     - Ten fixed seeds at each corner. The sample is trimmed and measured in one ngspice session.
+     - Ten fixed seeds at each corner. The tester phase runs each code from power-up in the same ngspice session as the measurement, through alterparam and reset, which keep the sample.
    * - 9
      - Rows measured at a fixed code say nothing about the trimmed part
      - trimmed_part (code)
@@ -69,12 +69,12 @@ Plan review
      - Trim step too fine
      - trimmed_part (trim table)
      - minor
-     - About 0.28 V a unit at tt. The units are 1 um wide, not 5 um, as explained in the design notes.
+     - About 0.175 V a unit at 27 C and nominal supplies (trimmed_part's trim table), chosen so that the whole eight-code table stays under the gate rating (finding 15).
    * - 12
      - M4 and M5 gate stress
      - trimmed_part (device maxima), m5_gate_source row
      - minor
-     - M1's limiter bounds the M4 and M5 gate-source voltage.
+     - M1's restore cascode bounds the M4 and M5 gate-source voltage: at most 3.84 V at the sign-off corners (m5_gate_source row) and 4.31 V at the slow, cold, high-supply crossing (schematic, `signoff sim signoff/weylift_crossings.toml trimmed_part`).
 
 Second review
 -------------
@@ -102,4 +102,95 @@ Second review
    * - 4
      - A tester that follows the full eight-code sweep takes good parts above the 5.5 V gate rating.
      - serious
-     - The tester stops at the first passing code, and the sweep_stress row limits the stress over the codes stepped through. The full table stays a simulation check, printed as table_stress_v.
+     - The tester stops at the first passing code, and the sweep_stress row limits the stress over the codes stepped through. The whole table is a row too (finding 15).
+
+Review of the first transistor cut
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 24 12 36
+
+   * - No.
+     - Finding
+     - Covered by
+     - Severity
+     - Fix and result
+   * - 13
+     - The charge meter does not track the legs
+     - tb_gp6_step and make gp6-step (doc/gp6_step.md), the crossing configuration's drop and stress rows
+     - serious
+     - The meter is a replica leg unit in the level-up stage beside the legs, on its own line with the same edges, discharging a MIM capacitor from VDDL to an nmos-led trip. Every limiter's gate is a pulsed line at VDD, so legs and replica stay saturated down to gp6 of about 1.2 V. The drop and stress rows are met at every crossing, with 183 mV and 4.05 V at worst (schematic, `signoff sim signoff/weylift_crossings.toml trimmed_part`). The movement of the gp6 step over supply and temperature is larger than the 0.3 V aimed at, mostly through VDDL (doc/gp6_step.md).
+   * - 14
+     - M5 still conducts when VGN2 starts, and the falling edge rests on its decaying gate
+     - bbm_fall and bbm_rise rows, m5_charge_pc
+     - serious
+     - The kick lifts gp4 at the end of the rising VGN1, the gap to VGN2 is 3.3 ns at its shortest corner (tb_oneshot), and the falling VGN1 lasts until gp6 is within 0.1 V of VPP. bbm_fall is at least 4.4 ns and bbm_rise at least 17 ns at the sign-off corners.
+   * - 15
+     - The full eight-code trim sweep exceeds the gate rating on fast parts
+     - table_stress and table_stress_mismatch rows
+     - serious
+     - Code 0 sits at about 2.8 V and each code adds about 0.175 V. The whole table stays at or below 4.25 V with mismatch at every corner, and every corner and sample finds a passing code.
+   * - 16
+     - The vgs_off window starts late
+     - vgs_off row
+     - serious
+     - trimmed_part opens the window where GN3 crosses 0.5 V rising. The output PMOS gate drive while OUT is low is at most 0.03 V at every corner and crossing.
+   * - 17
+     - Glitch and long-hold benches run at a code no part gets
+     - tb_glitch, tb_long_hold
+     - serious
+     - Both run the shared tester phase first and print the code they used.
+   * - 18
+     - The one-shot's block bench loads VGN2 with a leg unit that no longer exists
+     - tb_oneshot, make sim
+     - serious
+     - tb_oneshot drives the level-up stage and the output pair, and every block bench runs through `make sim BENCH=NAME`.
+   * - 19
+     - Device ratings checked on six devices
+     - device_gate_rating, device_drain_rating and gate_rating_short rows
+     - serious
+     - trimmed_part reads every transistor of the level-up stage and the output pair from the cell files and probes its nets. GN3, VGN1 and HOLD pull up from a follower a threshold below VDDL, which leaves room for the charge their edges inject. The largest gate-source voltage is 5.44 V, a cascode's gate on VDDL at the fast corner.
+   * - 20
+     - tb_static probes device paths that extraction removes
+     - tb_static
+     - serious
+     - Shares are branch currents of a VPP source for each block.
+   * - 21
+     - The main figures' measurement has no test
+     - tests/test_trimmed_part.py
+     - serious
+     - Tests on synthetic waveforms with known overhead, delays, drop, stress and gate drive, in both orders where a worst is picked.
+   * - 22
+     - A power-up with IN high leaves OUT undefined
+     - tb_powerup, datasheet
+     - serious
+     - No fix in this circuit. tb_powerup prints the OUT state after each order, and the datasheet asks for IN low until the supplies are valid and the code is loaded.
+
+Review of the plan's changes after the first cut
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 24 12 36
+
+   * - No.
+     - Finding
+     - Covered by
+     - Severity
+     - Fix and result
+   * - 23
+     - Leg nodes that refill from gp6, or are precharged, move gp6 with VPP
+     - tb_gp6_step over VPP
+     - serious
+     - No precharge. The line that drives each limiter falls with VGN2, so no leg node refills from gp6 after the pulse. gp6 still moves by about 0.27 V from VPP 6 to 9 V at tt, through impact ionisation in the leg cascodes above about 6 V of drain-source voltage (design notes). The matched hold reference grew with the units to fifteen.
+   * - 24
+     - A replica meter still leaves VPP and temperature terms
+     - tb_gp6_step over 0 to 70 C and VDDL 4.5 to 5.5 V
+     - serious
+     - Limiters on a VDD line, 3 um by 2 um under a 3 um by 1 um cascode. The trip sits near 1.7 V and leans on the nmos, so the meter swing is VDDL less an nmos-led threshold: its temperature coefficient is slightly positive, raising the gate drive when hot, and it scales with VDDL. No trip built from thresholds alone both ignores VDDL and raises the drive when hot, since every threshold of these devices falls when hot. The gp6 step moves by less than 0.01 V over 0 to 70 C at tt, and by about 0.6 V over VDDL 4.5 to 5.5 V.
+   * - 25
+     - Nothing can pull gp4 up at the end of the rising VGN1
+     - m5_charge_pc, bbm_rise row
+     - serious
+     - An 11 um MIM kick capacitor, about 260 fF, on gp4 from KICK, which falls at the start of either VGN1 pulse and rises fast at the end of the rising one. gp4 carries about 220 fF, more than the 75 fF estimated, so the capacitor is larger than 150 fF. M5 passes at most 0.002 pC during VGN2 on the schematic.
