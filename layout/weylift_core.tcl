@@ -158,29 +158,31 @@ proc width {net} {
 }
 
 # Metal2 bands of a group, stacked upwards from an edge. The ring's own net reaches the ring's sides, with a via on
-# each, a net given in spans covers only its own stretch, and gp4 keeps twice the spacing, since every femtofarad
-# on it weakens the kick.
-proc stack {x1 x2 ring edge nets {spans {}}} {
+# each, a net given in spans covers only its own stretch, nets listed together share a track in their stretches,
+# and gp4's track keeps twice the spacing, since every femtofarad on gp4 weakens the kick.
+proc stack {x1 x2 ring edge tracks {spans {}}} {
     global wires
     set found {}
-    foreach net $nets {
-        set h [width $net]
-        set clear [expr {$net eq "gp4" ? 0.6 : 0}]
+    foreach track $tracks {
+        set h [tcl::mathfunc::max {*}[lmap net $track {width $net}]]
+        set clear [expr {"gp4" in $track ? 0.6 : 0}]
         set y [expr {$edge + $clear + $h / 2.0}]
         set edge [expr {$edge + 2 * $clear + $h + 0.6}]
         set y1 [expr {$y - $h / 2.0}]
         set y2 [expr {$y + $h / 2.0}]
-        if {$net eq $ring} {
-            rect metal2 $x1 $y1 $x2 $y2
-            via1 $x1 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
-            via1 $x2 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
-            lappend wires [list $net $x1 $x2 $y $h]
-        } else {
-            lassign [expr {[dict exists $spans $net] ? [dict get $spans $net] : [list [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]]}] from to
-            rect metal2 $from $y1 $to $y2
-            lappend wires [list $net [expr {$from - 0.6}] [expr {$to + 0.6}] $y $h]
+        foreach net $track {
+            if {$net eq $ring} {
+                rect metal2 $x1 $y1 $x2 $y2
+                via1 $x1 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
+                via1 $x2 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
+                lappend wires [list $net $x1 $x2 $y $h]
+            } else {
+                lassign [expr {[dict exists $spans $net] ? [dict get $spans $net] : [list [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]]}] from to
+                rect metal2 $from $y1 $to $y2
+                lappend wires [list $net [expr {$from - 0.6}] [expr {$to + 0.6}] $y $h]
+            }
+            dict set found $net [list $y $h]
         }
-        dict set found $net [list $y $h]
     }
     return [list $found $edge]
 }
@@ -312,11 +314,10 @@ proc draw_weylift_levelup {} {
     set m5_l 0.5
     set release_w 1
     set release_l 2
-    set keeper_w {20 20}
-    set keeper_nf 4
-    set keeper_l 0.5
-    set restore_w 5
-    set restore_l 10
+    set keeper_w 1
+    set keeper_l 2
+    set restore_w 2
+    set restore_l 5
     set m1_w 5
     set m1_l 0.5
     set hold_w 1
@@ -327,19 +328,20 @@ proc draw_weylift_levelup {} {
     set meter_side 10.2
     set kick_side 11
 
-    # leg and match units
-    # Two rows of one orientation with a dummy unit at each end. The lower row holds the legs around the meter's
-    # replica, the upper one the fifteen match units between the last legs, next to the rest of gp4.
+    # leg, keeper and match units
+    # Two rows of one orientation with a dummy unit at each end. The lower row holds the ten keeper units between
+    # legs, around the meter's replica, the upper one the fifteen match units among the other legs, under the rest of
+    # gp4. The match units stay left of GP6's second trunk and of the keeper mirror, so that neither trunk crosses gp4.
     set pitch 4.4
-    set row_a {dummy base base base trim2 base base trim1 base base meter trim0 base base trim1 base base trim2 base base base dummy}
-    set row_b {dummy base trim2 match match match match match match match match match match match match match match match trim2 base dummy}
-    set drain_net {base GP6 trim0 GP6 trim1 GP6 trim2 GP6 meter METER match gp4 dummy VSS}
-    set line_net {base LINE_BASE trim0 LINE_TRIM0 trim1 LINE_TRIM1 trim2 LINE_TRIM2 meter LINE_METER match VSS dummy VSS}
+    set row_a {dummy base keeper trim2 keeper base trim1 keeper base keeper base base keeper meter keeper trim0 base keeper base keeper trim1 base keeper trim2 keeper base dummy}
+    set row_b {dummy base trim2 match match match match match match match match match match match match match match match trim2 base base base base base base dummy}
+    set drain_net {base GP6 trim0 GP6 trim1 GP6 trim2 GP6 meter METER match gp4 keeper keep dummy VSS}
+    set line_net {base LINE_BASE trim0 LINE_TRIM0 trim1 LINE_TRIM1 trim2 LINE_TRIM2 meter LINE_METER match VSS keeper VSS dummy VSS}
     # Every row's outer contact columns sit 1.145 um inside its ring's centre line.
     set units_x2 [expr {1.145 + ([llength $row_a] - 1) * $pitch + $cascode_l + $limit_l + 0.58 + 1.145}]
-    set count {base 0 trim1 0 trim2 0 match 0}
+    set count {base 0 trim1 0 trim2 0 match 0 keeper 0}
     set edge 0.8
-    foreach row [list $row_a $row_b] offset [list 0 [expr {$pitch / 2}]] {
+    foreach row [list $row_a $row_b] {
         set lines VDDL
         foreach kind $row {
             if {[dict get $line_net $kind] ni $lines} {
@@ -350,20 +352,24 @@ proc draw_weylift_levelup {} {
         set spans {}
         set matches [lsearch -all $row match]
         if {$matches ne ""} {
-            set from [expr {1.145 + $offset + [lindex $matches 0] * $pitch}]
-            set to [expr {1.145 + $offset + [lindex $matches end] * $pitch}]
+            set from [expr {1.145 + [lindex $matches 0] * $pitch}]
+            set to [expr {1.145 + [lindex $matches end] * $pitch}]
             dict set spans gp4 [list [expr {$from - 0.2}] [expr {$to + 0.2}]]
             set nets {GP6 VSS gp4}
         } else {
-            set from [expr {1.145 + $offset + [lsearch $row meter] * $pitch}]
+            set from [expr {1.145 + [lsearch $row meter] * $pitch}]
             dict set spans METER [list [expr {$from - 0.2}] [expr {$units_x2 - 0.6}]]
-            set nets {METER VSS GP6}
+            set keepers [lsearch -all $row keeper]
+            set from [expr {1.145 + [lindex $keepers 0] * $pitch}]
+            set to [expr {1.145 + [lindex $keepers end] * $pitch}]
+            dict set spans keep [list [expr {$from - 0.2}] [expr {$to + 0.2}]]
+            set nets {METER VSS GP6 VSS keep}
         }
         lassign [stack 0 $units_x2 VSS $edge $nets $spans] below edge
         set bottom [expr {$edge - 0.2}]
         set top [expr {$bottom + $unit_w + 0.275 + 0.115}]
         lassign [stack 0 $units_x2 VSS [expr {$top + 0.5}] [concat [lsearch -all -inline -not $lines VSS] VSS]] above edge
-        set x [expr {1.145 + $offset}]
+        set x 1.145
         foreach kind $row {
             set u [unit $cell $x $bottom $unit_w $cascode_l $limit_l]
             tap [dict get $u drain] [dict get $u middle] [dict get $below [dict get $drain_net $kind]]
@@ -379,9 +385,9 @@ proc draw_weylift_levelup {} {
                         set inner leg_${kind}[expr {$kind eq "base" ? "" : "_"}][dict get $count $kind]
                         dict incr count $kind
                     }
-                    match {
-                        set inner match_[dict get $count match]
-                        dict incr count match
+                    match - keeper {
+                        set inner ${kind}_[dict get $count $kind]
+                        dict incr count $kind
                     }
                     default {
                         set inner leg_$kind
@@ -391,9 +397,16 @@ proc draw_weylift_levelup {} {
             }
             set x [expr {$x + $pitch}]
         }
+        # the meter capacitor's bottom plate takes the VSS band just above METER
         if {"meter" in $row} {
             set meter_band [dict get $below METER]
-            set meter_vss [dict get $below VSS]
+            foreach wire $wires {
+                lassign $wire net - - y h
+                if {$net eq "VSS" && $y > [lindex $meter_band 0]} {
+                    set meter_vss [list $y $h]
+                    break
+                }
+            }
         }
     }
     set units_y2 [expr {$edge + 0.2}]
@@ -401,11 +414,12 @@ proc draw_weylift_levelup {} {
 
     # hold leg and restore path, on one row
     # The references come first, then the hold leg and the restore path, whose gp4 columns end the row next to M5.
+    # M1 and the narrower restore cascode have diffusions of their own, joined in metal1.
     set level [expr {$units_y2 + 3}]
     set reference_x [expr {1.145 + $references * ($reference_l + 0.29) / 2.0}]
     set hold_x [expr {$reference_x + $references * ($reference_l + 0.29) / 2.0 + $hold_l + 0.29}]
     set m1_x [expr {$hold_x + $hold_l + 0.29 + 1 + ($m1_l + 0.29) / 2.0}]
-    set restore_x [expr {$m1_x + ($m1_l + $restore_l) / 2.0 + 0.29}]
+    set restore_x [expr {$m1_x + ($m1_l + 0.29) / 2.0 + 0.82 + ($restore_l + 0.29) / 2.0}]
     set hold_x2 [expr {$restore_x + ($restore_l + 0.29) / 2.0 + 1.145}]
     set spans [dict create gp4 [list [expr {$hold_x + $hold_l + 0.09}] [expr {$hold_x2 - 0.6}]]]
     lassign [stack 0 $hold_x2 VSS [expr {$level + 0.8}] {gp4 hold_source VSS} $spans] below edge
@@ -436,15 +450,16 @@ proc draw_weylift_levelup {} {
     tap [lindex [dict get $m1 columns] 0] [dict get $m1 middle] [dict get $below VSS]
     tap [dict get $m1 gates] [dict get $m1 contact] [dict get $above VGN1]
     lassign [dict get $restore columns] inner drain
+    set y [dict get $restore middle]
+    rect metal1 [expr {[lindex [dict get $m1 columns] 1] - 0.115}] [expr {$y - 0.3}] [expr {$inner + 0.115}] [expr {$y + 0.3}]
     tap $drain [dict get $restore middle] [dict get $below gp4]
     tap [dict get $restore gates] [dict get $restore contact] [dict get $above VDDL]
     name restore $inner [dict get $restore middle]
     set hold_y2 [expr {$hold_y2 + 0.2}]
     ring $cell hold_ring pwell 0 $level $hold_x2 $hold_y2
 
-    # release, then M4 and M5, sixteen M5 units around M4 with a dummy at each end, then the keepers
+    # release, then M4 and M5, sixteen M5 units around M4 with a dummy at each end, then the keeper mirror
     set x1 [expr {$hold_x2 + 3}]
-    set keeper_h [expr {[tcl::mathfunc::max {*}$keeper_w] / $keeper_nf}]
     set x [expr {$x1 + 1.145 + ($release_l + 0.29) / 2.0}]
     set devices [list [list release $x]]
     set x [expr {$x + ($release_l + 0.29) / 2.0 + 1 + ($m5_l + 0.29) / 2.0}]
@@ -458,29 +473,34 @@ proc draw_weylift_levelup {} {
         }
         set x [expr {$x + 1.6}]
     }
-    set x [expr {$x - 1.6 + ($m5_l + 0.29) / 2.0 + 1}]
-    set k 0
-    foreach w $keeper_w {
-        set x [expr {$x + $keeper_nf * ($keeper_l + 0.29) / 2.0}]
-        lappend devices [list keeper_$k $x $w]
-        set x [expr {$x + $keeper_nf * ($keeper_l + 0.29) / 2.0 + 1}]
-        incr k
+    set x [expr {$x - 1.6 + ($m5_l + 0.29) / 2.0 + 1 + ($keeper_l + 0.29) / 2.0}]
+    set mirror_x1 $x
+    foreach kind {keeper_0 keeper_diode keeper_1 keeper_2} {
+        lappend devices [list $kind $x]
+        if {$kind eq "keeper_diode"} {
+            set diode_x $x
+        }
+        set x [expr {$x + $keeper_l + 0.29 + 0.81}]
     }
-    set pmos_x2 [expr {$x - 1 + 1.145}]
+    set mirror_x2 [expr {$x - $keeper_l - 0.29 - 0.81}]
+    set pmos_x2 [expr {$mirror_x2 + ($keeper_l + 0.29) / 2.0 + 1.145}]
 
     # gp4 at the hold row's height, and VPP between gp4 and GP6
     # The gp4 bands reach only the release and M4 below, and the gates of M5 above, with room for the trunks that
-    # join them and lead to the kick capacitor.
+    # join them and lead to the kick capacitor. keep shares gp4's tracks over the mirror, far from gp4's ends.
     set join_x [expr {$m4_x - 0.8}]
     set kick_trunk [expr {$m5_last + 0.8}]
-    set spans [dict create gp4 [list [expr {$x1 + 0.6}] [expr {$m4_x - 0.2}]]]
-    lassign [stack $x1 $pmos_x2 VPP [expr {$level + 0.8}] {gp4 VPP GP6} $spans] below edge
+    set keep_trunk $diode_x
+    set spans [dict create gp4 [list [expr {$x1 + 0.6}] [expr {$m4_x - 0.2}]] \
+        keep [list [expr {$diode_x - ($keeper_l + 0.29) / 2.0 - 0.2}] [expr {$keep_trunk + 0.6}]]]
+    lassign [stack $x1 $pmos_x2 VPP [expr {$level + 0.8}] {{gp4 keep} VPP GP6} $spans] below edge
     set bottom [expr {$edge - 0.2}]
-    set top [expr {$bottom + max($keeper_h, $m5_w) + 0.32 + 0.115}]
-    set spans [dict create gp4 [list [expr {$m5_first - 0.2}] [expr {$kick_trunk + 0.6}]]]
-    lassign [stack $x1 $pmos_x2 VPP [expr {$top + 0.5}] {gp4 VPP GP6} $spans] above pmos_y2
+    set top [expr {$bottom + max($keeper_w, $m5_w) + 0.32 + 0.115}]
+    set spans [dict create gp4 [list [expr {$m5_first - 0.2}] [expr {$kick_trunk + 0.6}]] \
+        keep [list [expr {$mirror_x1 - 0.2}] [expr {$mirror_x2 + 0.2}]]]
+    lassign [stack $x1 $pmos_x2 VPP [expr {$top + 0.5}] {{gp4 keep} VPP GP6} $spans] above pmos_y2
     foreach device $devices {
-        lassign $device kind x w
+        lassign $device kind x
         switch -glob -- $kind {
             dummy - m4 - m5 {
                 set d [mos $cell ${cell}_m5 pfet_g5v0d10v5 $x $bottom [dict create w $m5_w l $m5_l]]
@@ -498,14 +518,13 @@ proc draw_weylift_levelup {} {
                 tap $x [dict get $d contact] [dict get $above GP6]
             }
             keeper_* {
-                set d [mos $cell ${cell}_$kind pfet_g5v0d10v5 $x $bottom [dict create w [expr {double($w) / $keeper_nf}] l $keeper_l nf $keeper_nf]]
-                set k 0
-                foreach column [dict get $d columns] {
-                    tap $column [dict get $d middle] [dict get $below [expr {$k % 2 ? "GP6" : "VPP"}]]
-                    incr k
-                }
-                foreach gate [dict get $d gates] {
-                    tap $gate [dict get $d contact] [dict get $above VPP]
+                set d [mos $cell ${cell}_keeper pfet_g5v0d10v5 $x $bottom [dict create w $keeper_w l $keeper_l]]
+                lassign [dict get $d columns] drain source
+                tap $drain [dict get $d middle] [dict get $below [expr {$kind eq "keeper_diode" ? "keep" : "GP6"}]]
+                tap $source [dict get $d middle] [dict get $below VPP]
+                tap $x [dict get $d contact] [dict get $above keep]
+                if {$kind eq "keeper_diode"} {
+                    tag keep $drain [lindex [dict get $below keep] 0] metal2
                 }
             }
         }
@@ -558,7 +577,7 @@ proc draw_weylift_levelup {} {
     via2 $contact_x [expr {$vss_y - $vss_h / 2.0 + 0.1}] [expr {$vss_y + $vss_h / 2.0 - 0.1}]
 
     # metal3 trunks, those of the left half through the units and the hold row, those of the right half through the
-    # units, M5 and C1
+    # units, M5 and C1, and keep's from the keeper units to the mirror
     set pins {}
     foreach {net x} {VSS 3 VDDL 5 VGN1 9 HOLD 11 LINE_BASE 13 LINE_TRIM0 15 LINE_TRIM1 17 LINE_TRIM2 19 LINE_METER 21} {
         dict set pins $net [list $x [trunk $net $x]]
@@ -575,6 +594,7 @@ proc draw_weylift_levelup {} {
     trunk gp4 $kick_trunk [list [expr {$bar + 0.3}]]
     via3 $kick_trunk $bar
     rect metal4 [expr {$kick_trunk - 0.5}] [expr {$bar - 0.5}] $kick_x [expr {$bar + 0.5}]
+    trunk keep $keep_trunk
     dict set pins GP6 [list [expr {$x1 + 10}] $gp6_y]
     dict set pins VPP [list [expr {$x1 + 16}] $vpp_y]
     dict set pins KICK [list [expr {$kick_stub + 1}] $kick_y]
