@@ -114,6 +114,12 @@ let half = v(sense_vddl)[0]/2
 let low_band = 0.2*half
 let high_band = 1.8*half
 
+* GN3 is pulled up from a follower a threshold below VDDL, so its bands are taken from its own top.
+* The top is read over 500 ns from the rising edge at 4 us, since the follower then creeps up by a few tenths of a volt over microseconds.
+meas tran gn3_top max v(gn3) from=4u to=4.5u
+let gn3_low = gn3_top/10
+let gn3_high = gn3_top*9/10
+
 * normal edges at 2 us and 4 us
 meas tran gn3_fall trig v(inh) val=$&half rise=1 targ v(gn3) val=$&half fall=1
 meas tran dead_rise trig v(gn3) val=$&half fall=1 targ v(pon) val=$&half rise=1
@@ -125,8 +131,8 @@ let pon_fall_ns = 1e9*pon_fall
 let td_fall_ns = 1e9*dead_fall
 
 * output edges, 10 to 90 percent
-meas tran gn3_edge_fall trig v(gn3) val=$&high_band fall=1 targ v(gn3) val=$&low_band fall=1
-meas tran gn3_edge_rise trig v(gn3) val=$&low_band rise=1 targ v(gn3) val=$&high_band rise=1
+meas tran gn3_edge_fall trig v(gn3) val=$&gn3_high fall=1 targ v(gn3) val=$&gn3_low fall=1
+meas tran gn3_edge_rise trig v(gn3) val=$&gn3_low rise=1 targ v(gn3) val=$&gn3_high rise=1
 meas tran pon_edge_rise trig v(pon) val=$&low_band rise=1 targ v(pon) val=$&high_band rise=1
 meas tran pon_edge_fall trig v(pon) val=$&high_band fall=1 targ v(pon) val=$&low_band fall=1
 let gn3_edge_ns = 1e9*max(gn3_edge_fall, gn3_edge_rise)
@@ -163,8 +169,8 @@ meas tran pon_after_low1 find v(pon) at=7.29u
 meas tran pon_after_low3 find v(pon) at=7.39u
 meas tran pon_after_low8 find v(pon) at=7.49u
 meas tran gn3_after_low8 find v(gn3) at=7.49u
-let high_ok = (gn3_after_high1 gt high_band) * (gn3_after_high3 gt high_band) * (gn3_after_high8 gt high_band) * (pon_after_high8 lt low_band)
-let low_ok = (pon_after_low1 gt high_band) * (pon_after_low3 gt high_band) * (pon_after_low8 gt high_band) * (gn3_after_low8 lt low_band)
+let high_ok = (gn3_after_high1 gt gn3_high) * (gn3_after_high3 gt gn3_high) * (gn3_after_high8 gt gn3_high) * (pon_after_high8 lt low_band)
+let low_ok = (pon_after_low1 gt high_band) * (pon_after_low3 gt high_band) * (pon_after_low8 gt high_band) * (gn3_after_low8 lt gn3_low)
 let short_pulses_ok = high_ok * low_ok
 
 * settled supply current, INH low for 12 us and high for 20 us
@@ -177,6 +183,7 @@ echo "td_rise_ns = $&td_rise_ns"
 echo "td_fall_ns = $&td_fall_ns"
 echo "gn3_fall_ns = $&gn3_fall_ns"
 echo "pon_fall_ns = $&pon_fall_ns"
+echo "gn3_top_v = $&gn3_top"
 echo "gn3_edge_ns = $&gn3_edge_ns"
 echo "pon_edge_ns = $&pon_edge_ns"
 echo "overlap_ok = $&overlap_ok"
