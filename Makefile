@@ -4,8 +4,12 @@ CORNER ?= tt
 SAMPLES ?= 0
 PYTHON ?= python3
 LAYOUT_CELLS = weylift_outpair
+CROSSINGS = slow_hot slow_cold_high fast_cold fast_hot_low slow_passives_low fast_passives_high sf fs
+comma = ,
+empty =
+space = $(empty) $(empty)
 
-.PHONY: all deps signoff test sim long-hold plots layout lock clean
+.PHONY: all deps signoff test sim long-hold crossings plots layout lock clean
 
 all: signoff
 
@@ -23,6 +27,18 @@ sim:
 
 long-hold:
 	for corner in tt slow fast; do signoff sim benches/long_hold.toml tb_long_hold --corner $$corner --at vpp=9,10 --out build/long_hold/$$corner; done
+
+# tb_deadtime and tb_outpair use no {vdd}, which signoff refuses across corners of different VDD, so they run one crossing at a time
+crossings:
+	rm -rf build/crossings
+	status=0; \
+	signoff sim signoff/weylift_crossings.toml tb_translator tb_oneshot tb_gp6_step --corner $(subst $(space),$(comma),$(CROSSINGS)) --schematic --samples 0 -j 3 --out build/crossings/blocks || status=1; \
+	for corner in $(CROSSINGS); do \
+	  signoff sim signoff/weylift_crossings.toml tb_deadtime tb_outpair --corner $$corner --schematic --samples 0 -j 2 --out build/crossings/$$corner || status=1; \
+	done; \
+	signoff sim signoff/weylift_crossings.toml trimmed_part tb_static --schematic --samples 0 -j 3 --out build/crossings/rows || status=1; \
+	$(PYTHON) doc/crossings.py || status=1; \
+	exit $$status
 
 plots:
 	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
