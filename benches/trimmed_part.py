@@ -144,30 +144,40 @@ def measure(data, raw, transistors, vdd, vpp):
     return figures
 
 
+def trimmed(deck_path, name, run_dir, parameters=None):
+    deck = Path(deck_path).read_text()
+    transistors = devices.transistors(ROOT / "cells", BLOCKS, deck)
+    saved = ".save " + " ".join(f"v({net})" for net in devices.nets(transistors))
+    trim, _ = production_trim.session(deck, run_dir, name, [saved], parameters)
+    return trim, transistors
+
+
+def part_figures(trim, transistors, raw, vdd, vpp):
+    figures = measure(probes(raw), raw, transistors, vdd, vpp)
+    figures["drop_pretrim_mv"] = trim.rows[0].drop_mv
+    figures["code"] = trim.decision.code
+    figures["sweep_stress_v"] = production_trim.sweep_stress(trim)
+    figures["table_stress_v"] = production_trim.table_stress(trim)
+    return figures
+
+
 def main():
     try:
         run_dir = Path(setting("SIGNOFF_DIR"))
         vdd = float(setting("SIGNOFF_VDD"))
         vpp = float(setting("SIGNOFF_VPP"))
-        deck = DECK.read_text()
-        transistors = devices.transistors(ROOT / "cells", BLOCKS, deck)
-        saved = ".save " + " ".join(f"v({net})" for net in devices.nets(transistors))
-        trim, _ = production_trim.session(deck, run_dir, "trimmed_part", [saved])
+        trim, transistors = trimmed(DECK, "trimmed_part", run_dir)
         if trim.decision.reject:
             print(f"trimmed_part: no code gives {tester.LIMIT_MV:g} mV or less, the part is a reject", file=sys.stderr)
             print(f"code = {trim.decision.code}")
             print(f"drop_pretrim_mv = {trim.rows[0].drop_mv:.4g}")
             return 1
         raw = wf.read_wrdata(run_dir / "measure_wave.txt")
-        figures = measure(probes(raw), raw, transistors, vdd, vpp)
+        figures = part_figures(trim, transistors, raw, vdd, vpp)
     except (SimulationError, MeasureError, devices.DeviceError, tester.TableError, ValueError) as error:
         print(f"trimmed_part: {error}", file=sys.stderr)
         return 1
 
-    figures["drop_pretrim_mv"] = trim.rows[0].drop_mv
-    figures["code"] = trim.decision.code
-    figures["sweep_stress_v"] = production_trim.sweep_stress(trim)
-    figures["table_stress_v"] = production_trim.table_stress(trim)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

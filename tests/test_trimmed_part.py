@@ -270,9 +270,9 @@ def signoff(tmp_path, monkeypatch):
 
 
 def fake_session(reject=False, seen=None):
-    def session(deck, run_dir, name, extra=()):
+    def session(deck, run_dir, name, extra=(), parameters=None):
         if seen is not None:
-            seen.append((deck, name, extra))
+            seen.append((deck, name, extra, parameters))
         raw = synthetic(part())
         lines = [" ".join(raw.names)] + [" ".join(repr(raw[name][k]) for name in raw.names) for k in range(len(raw.time))]
         (Path(run_dir) / "measure_wave.txt").write_text("\n".join(lines) + "\n")
@@ -291,8 +291,8 @@ def test_bench_prints_every_figure(signoff, monkeypatch, capsys):
     assert (printed["code"], float(printed["drop_pretrim_mv"])) == ("1", pytest.approx(151.7))
     assert float(printed["sweep_stress_v"]) == pytest.approx(3.5)
     assert float(printed["table_stress_v"]) == pytest.approx(5.3)
-    deck, name, extra = seen[0]
-    assert (deck, name) == (bench.DECK.read_text(), "trimmed_part")
+    deck, name, extra, parameters = seen[0]
+    assert (deck, name, parameters) == (bench.DECK.read_text(), "trimmed_part", None)
     assert extra == [".save v(out) v(vpp) v(xdut.gn3) v(xdut.gp6)"]
 
 
@@ -308,7 +308,7 @@ def test_bench_fails_outside_signoff(monkeypatch):
 
 
 def test_bench_fails_when_the_simulation_fails(signoff, monkeypatch, capsys):
-    def failed(deck, run_dir, name, extra=()):
+    def failed(deck, run_dir, name, extra=(), parameters=None):
         raise SimulationError("ngspice reported 'error'")
 
     monkeypatch.setattr(bench.production_trim, "session", failed)
@@ -317,6 +317,6 @@ def test_bench_fails_when_the_simulation_fails(signoff, monkeypatch, capsys):
 
 
 def test_bench_fails_without_its_waveform(signoff, monkeypatch, capsys):
-    monkeypatch.setattr(bench.production_trim, "session", lambda deck, run_dir, name, extra=(): (fake_trim(), {}))
+    monkeypatch.setattr(bench.production_trim, "session", lambda deck, run_dir, name, extra=(), parameters=None: (fake_trim(), {}))
     assert bench.main() == 1
     assert capsys.readouterr().out == ""

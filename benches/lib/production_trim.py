@@ -40,12 +40,15 @@ def wave_path(run_dir, code):
     return Path(run_dir) / f"production_trim_code{code}.txt"
 
 
-def control(run_dir, corner):
+def control(run_dir, corner, parameters=None):
     run_dir = Path(run_dir)
     probes = " ".join(PROBES.values())
     lines = ["* production trim, each code from power-up at 27 C and nominal supplies"]
     lines += ["set wr_singlescale", "set wr_vecnames", "set numdgt=9"]
     lines += [f"alterparam {name}={NOMINAL[name]:g}" for name in SUPPLIES]
+
+    # A deck's own .param defaults come after the header and override its values, so swept parameters are set again here.
+    lines += [f"alterparam {name}={value:g}" for name, value in (parameters or {}).items()]
     for code in CODES:
         lines += [f"alterparam code={code}", "reset", f"option temp={NOMINAL['temp']:g}"]
         lines += [f"tran 100n {STOP:g}", f"wrdata {wave_path(run_dir, code)} {probes}"]
@@ -110,13 +113,13 @@ def corner():
     return {name: float(setting(f"SIGNOFF_{name.upper()}")) for name in (*SUPPLIES, "temp")}
 
 
-def session(deck, run_dir, name, extra=()):
+def session(deck, run_dir, name, extra=(), parameters=None):
     run_dir = Path(run_dir)
     for code in CODES:
         wave_path(run_dir, code).unlink(missing_ok=True)
     header, netlist = signoff_files()
     saved = ".save " + " ".join(PROBES.values())
-    text = with_trim(deck, header, netlist, control(run_dir, corner()), [saved, *extra])
+    text = with_trim(deck, header, netlist, control(run_dir, corner(), parameters), [saved, *extra])
     figures = printed(simulate(text, run_dir, name))
     trim = result(run_dir)
     if figures.get("code") != trim.decision.code:
