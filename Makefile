@@ -9,7 +9,12 @@ comma = ,
 empty =
 space = $(empty) $(empty)
 
-.PHONY: all deps signoff test sim long-hold crossings plots layout lock clean
+# sides of the three C1 units for 1, 2, 3 and 5 pF with the typical MIM model, and the design's 27 um of about 4.4 pF
+SAFE_C1_SIDES = 12.75,18.09,22.2,27,28.71
+SAFE_START_LENGTHS = 2,4,7,10,13
+SAFE_REGION_RUN = signoff sim benches/safe_region.toml safe_region --corner tt,slow,fast --at vpp=6,9 --at c1_side=$(SAFE_C1_SIDES) --at start_length=$(SAFE_START_LENGTHS) --schematic --samples 0 -j 3 --out build/safe_region
+
+.PHONY: all deps signoff test sim long-hold crossings safe-region plots layout lock clean
 
 all: signoff
 
@@ -38,6 +43,13 @@ crossings:
 	done; \
 	signoff sim signoff/weylift_crossings.toml trimmed_part tb_static --schematic --samples 0 -j 3 --out build/crossings/rows || status=1; \
 	$(PYTHON) doc/crossings.py || status=1; \
+	exit $$status
+
+safe-region:
+	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
+	start=$$(date +%s); status=0; \
+	$(SAFE_REGION_RUN) || status=1; \
+	$(PYTHON) doc/safe_region_record.py --c1-side $(SAFE_C1_SIDES) --start-length $(SAFE_START_LENGTHS) --seconds $$(( $$(date +%s) - start )) --command "$(SAFE_REGION_RUN)" || status=1; \
 	exit $$status
 
 plots:

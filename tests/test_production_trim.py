@@ -14,7 +14,7 @@ from waveform import MeasureError
 US = 1e-6
 VPP = 7.5
 VDD = 1.8
-DECKS = ["trimmed_part.sp", "tb_glitch.sp", "tb_long_hold.sp"]
+DECKS = ["trimmed_part.sp", "tb_glitch.sp", "tb_long_hold.sp", "safe_region.sp"]
 
 
 def slot_wave(drop_mv, stress_v):
@@ -98,6 +98,14 @@ def test_control_returns_to_the_corner_at_the_picked_code(tmp_path):
     ]
 
 
+def test_control_sets_swept_parameters_before_the_first_reset(tmp_path):
+    lines = trim.control(tmp_path, CORNER, {"c1_side": 12.75, "start_length": 4.0})
+    assert lines.index("alterparam c1_side=12.75") < lines.index("reset")
+    assert lines.index("alterparam start_length=4") < lines.index("reset")
+    plain = [line for line in lines if not line.startswith(("alterparam c1_side", "alterparam start_length"))]
+    assert plain == trim.control(tmp_path, CORNER)
+
+
 @pytest.mark.parametrize("name", DECKS)
 def test_each_deck_begins_with_the_tester_slot(name):
     deck = (ROOT / "benches" / name).read_text()
@@ -119,7 +127,11 @@ def test_each_deck_begins_with_the_tester_slot(name):
 def test_each_deck_places_the_part_first(name):
     # mismatch is drawn in the order of the deck, so a device placed before the part changes its sample
     lines = (ROOT / "benches" / name).read_text().split("\n")[1:]
-    instances = [line.split()[0] for line in lines if line.startswith("x")]
+    depth, instances = 0, []
+    for line in lines:
+        depth += line.startswith(".subckt") - line.startswith(".ends")
+        if depth == 0 and line.startswith("x"):
+            instances.append(line.split()[0])
     assert instances[0] == "xdut"
 
 
