@@ -12,9 +12,10 @@ space = $(empty) $(empty)
 # sides of the three C1 units for 1, 2, 3 and 5 pF with the typical MIM model, and the design's 27 um of about 4.4 pF
 SAFE_C1_SIDES = 12.75,18.09,22.2,27,28.71
 SAFE_START_LENGTHS = 2,4,7,10,13
+GP6_STEP_AT = --at vpp=6,7.5,9 --at vddl=4.5,5.0,5.5 --at temp=0,27,70
 SAFE_REGION_RUN = signoff sim benches/safe_region.toml safe_region --corner tt,slow,fast --at vpp=6,9 --at c1_side=$(SAFE_C1_SIDES) --at start_length=$(SAFE_START_LENGTHS) --schematic --samples 0 -j 3 --out build/safe_region
 
-.PHONY: all deps signoff test sim long-hold crossings safe-region plots layout lock clean
+.PHONY: all deps signoff test sim long-hold crossings safe-region gp6-step plots layout lock clean
 
 all: signoff
 
@@ -47,9 +48,19 @@ crossings:
 
 safe-region:
 	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
+	rm -rf build/safe_region
 	start=$$(date +%s); status=0; \
 	$(SAFE_REGION_RUN) || status=1; \
 	$(PYTHON) doc/safe_region_record.py --c1-side $(SAFE_C1_SIDES) --start-length $(SAFE_START_LENGTHS) --seconds $$(( $$(date +%s) - start )) --command "$(SAFE_REGION_RUN)" || status=1; \
+	exit $$status
+
+# tt, ss and ff come from the sign-off corners and sf and fs from the crossings, each with its own VDD and passives
+gp6-step:
+	rm -rf build/gp6_step
+	status=0; \
+	signoff sim signoff/weylift.toml tb_gp6_step --corner tt,slow,fast $(GP6_STEP_AT) --schematic --samples 0 -j 3 --out build/gp6_step/signoff || status=1; \
+	signoff sim signoff/weylift_crossings.toml tb_gp6_step --corner sf,fs $(GP6_STEP_AT) --schematic --samples 0 -j 3 --out build/gp6_step/crossings || status=1; \
+	$(PYTHON) doc/gp6_step.py || status=1; \
 	exit $$status
 
 plots:
