@@ -123,6 +123,27 @@ def points(values, rows, sides, lengths):
     return result
 
 
+def criterion(failure):
+    return failure.split(" at ")[0].split(" not measured")[0]
+
+
+def bound(found, corner):
+    # the smallest side from which every larger side is safe at every gap of the corner
+    here = [point for point in found if point["corner"] == corner]
+    sides = sorted({point["c1_side"] for point in here})
+    safe_from = None
+    for side in reversed(sides):
+        if not all(point["safe"] for point in here if point["c1_side"] == side):
+            break
+        safe_from = side
+    if safe_from is None:
+        return None
+    chosen = [point for point in here if point["c1_side"] >= safe_from]
+    least = min(point["c1_pf"] for point in chosen if point["c1_side"] == safe_from)
+    gaps = [point["gap_ns"] for point in chosen]
+    return least, min(gaps), max(gaps)
+
+
 def shown(value, digits=4):
     return "none" if value is None else f"{value:.{digits}g}"
 
@@ -146,8 +167,9 @@ def plot(found):
         axis.set_xlabel("VGN1 falling to VGN2 rising (ns)", fontsize=8)
         axis.tick_params(labelsize=8)
     axes[0].set_ylabel("C1 (pF)", fontsize=8)
-    axes[-1].legend(fontsize=7, loc="lower right")
-    figure.tight_layout()
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="upper center", ncol=3, fontsize=7, frameon=False)
+    figure.tight_layout(rect=(0, 0, 1, 0.9))
     figure.savefig(PLOT)
     plt.close(figure)
 
@@ -187,6 +209,18 @@ def record(found, rows, sides, lengths, seconds, command):
         "",
         f"{safe_count} of {len(found)} points are safe at every VPP.",
     ]
+    counts = {}
+    for point in found:
+        for name in {criterion(failure) for failure in point["failed"]}:
+            counts[name] = counts.get(name, 0) + 1
+    if counts:
+        lines[-1] += " The unsafe points fail on " + ", ".join(f"{name} ({count} points)" for name, count in sorted(counts.items())) + "."
+    for corner in CORNERS:
+        region = bound(found, corner)
+        if region is None:
+            lines.append(f"At {corner}, no C1 of the grid is safe at every gap.")
+        else:
+            lines.append(f"At {corner}, every point from C1 of {region[0]:.3g} pF up is safe, at every gap from {region[1]:.3g} to {region[2]:.3g} ns.")
     for point in design:
         state = "safe" if point["safe"] else "unsafe, with " + "; ".join(point["failed"])
         lines.append(f"At {point['corner']}, the design point has C1 of {shown(point['c1_pf'])} pF and a gap of {shown(point['gap_ns'])} ns, and is {state}.")

@@ -141,3 +141,24 @@ def test_points_cover_the_whole_grid_and_keep_the_shortest_gap():
     design = next(p for p in found if (p["corner"], p["c1_side"]) == ("tt", 27.0))
     assert (design["safe"], design["gap_ns"], design["c1_pf"]) == (True, 3.2, 4.43)
     assert not next(p for p in found if (p["corner"], p["c1_side"]) == ("slow", 27.0))["safe"]
+
+
+def grid_point(side, length, safe, c1=None, gap=None):
+    return {"corner": "tt", "c1_side": side, "start_length": length, "safe": safe, "c1_pf": c1 or side / 6, "gap_ns": gap if gap is not None else length - 4}
+
+
+def test_bound_is_the_smallest_side_safe_above_at_every_gap():
+    found = [grid_point(side, length, side >= 22.2) for side in (12.75, 22.2, 27.0) for length in (2.0, 13.0)]
+    # a safe point below the bound does not move it
+    found[0]["safe"] = True
+    assert record.bound(found, "tt") == (pytest.approx(22.2 / 6), -2.0, 9.0)
+
+
+def test_no_bound_where_the_largest_side_fails():
+    found = [grid_point(side, 7.0, side < 27.0) for side in (12.75, 27.0)]
+    assert record.bound(found, "tt") is None
+
+
+def test_criterion_of_a_failure():
+    assert record.criterion("safe_gate_stress at 9 V") == "safe_gate_stress"
+    assert record.criterion("safe_drop not measured at 6 V") == "safe_drop"
