@@ -12,6 +12,7 @@ from crossings import RecordError, read_figures
 RUNS = ROOT / "build" / "gp6_step"
 RECORD = ROOT / "doc" / "gp6_step.md"
 FIGURE = "gp6_step_v"
+WIDTH = "vgn2_width_ns"
 AIM_V = 0.3
 
 # each process from the configuration whose corner carries it, with the run folder of that configuration
@@ -54,14 +55,20 @@ def conditions(deck):
 
 
 def read_steps(folder):
-    steps = {}
+    steps, widths = {}, {}
     for deck in sorted(Path(folder).glob("spec/tb_gp6_step/*/run.sp")):
         place = conditions(deck)
         figures = read_figures(deck.parent / "run.log")
         if place in steps:
             raise RecordError(f"{deck}: a second run at {place}")
         steps[place] = figures.get(FIGURE)
-    return steps
+        widths[place] = figures.get(WIDTH)
+    return steps, widths
+
+
+def stress_limit():
+    rows = tomllib.loads((ROOT / "signoff" / "weylift.limits.toml").read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == "gate_stress")
 
 
 def spread(values):
@@ -97,11 +104,14 @@ def processes():
 
 def main():
     problems = []
-    steps = {}
+    steps, widths = {}, {}
     try:
         for folder in SOURCES:
-            steps.update(read_steps(RUNS / folder))
+            found, found_widths = read_steps(RUNS / folder)
+            steps.update(found)
+            widths.update(found_widths)
         chosen = processes()
+        limit = stress_limit()
     except (RecordError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"gp6_step: {error}", file=sys.stderr)
         return 1
@@ -168,13 +178,29 @@ def main():
             f"{found['temperature']:.3f} | {'yes' if high - low <= AIM_V else 'no'} |"
         )
     verdict = "met at every process" if met else "not met"
+    process = {corner["name"]: corner["process"] for _, _, corner in chosen}
+    beyond = [(place, step) for place, step in sorted(steps.items()) if place[0] in process and step > limit]
     lines += [
         "",
         f"The largest movement is {movement:.3f} V, so the {AIM_V:g} V aim is {verdict}. The largest term is {largest}.",
         "",
-        "## Step at each point",
+        "## Points beyond the gate stress limit",
         "",
     ]
+    if beyond:
+        lines += [
+            f"At these points the step exceeds the specification's {limit:g} V gate stress limit. "
+            "A VGN2 as long as the input's high time means that the charge meter never ended it.",
+            "",
+            "| Process | VPP (V) | VDDL (V) | Temperature (C) | Step (V) | VGN2 width of the second edge (ns) |",
+            "|---|---|---|---|---|---|",
+        ]
+        for (corner, vpp, vddl, temp), step in beyond:
+            width = widths.get((corner, vpp, vddl, temp))
+            lines.append(f"| {process[corner]} | {vpp:g} | {vddl:g} | {temp:g} | {step:.3f} | {'not measured' if width is None else f'{width:.4g}'} |")
+    else:
+        lines.append(f"No point exceeds the specification's {limit:g} V gate stress limit.")
+    lines += ["", "## Step at each point", ""]
     for _, _, corner in chosen:
         name = corner["name"]
         lines += [
