@@ -5,8 +5,18 @@ SAMPLES ?= 0
 PYTHON ?= python3
 JOBS ?= 3
 LAYOUT_CELLS = weylift_outpair weylift_levelup weylift_core
+CROSSINGS = slow_hot slow_cold_high fast_cold fast_hot_low slow_passives_low fast_passives_high sf fs
+comma = ,
+empty =
+space = $(empty) $(empty)
 
-.PHONY: all deps signoff test sim long-hold plots layout lock clean
+# sides of the three C1 units for 1, 2, 3 and 5 pF with the typical MIM model, and the design's 27 um of about 4.4 pF
+SAFE_C1_SIDES = 12.75,18.09,22.2,27,28.71
+SAFE_START_LENGTHS = 2,4,7,10,13
+GP6_STEP_AT = --at vpp=6,7.5,9 --at vddl=4.5,5.0,5.5 --at temp=0,27,70
+SAFE_REGION_RUN = signoff sim benches/safe_region.toml safe_region --corner tt,slow,fast --at vpp=6,9 --at c1_side=$(SAFE_C1_SIDES) --at start_length=$(SAFE_START_LENGTHS) --schematic --samples 0 -j $(JOBS) --out build/safe_region
+
+.PHONY: all deps signoff test sim long-hold crossings safe-region gp6-step plots layout lock clean
 
 all: signoff
 
@@ -26,6 +36,35 @@ long-hold:
 	signoff sim benches/long_hold.toml tb_long_hold --corner tt,slow,fast --at vpp=9,10 --samples 0 -j $(JOBS) --out build/long_hold/corners
 	signoff sim benches/long_hold_crossings.toml tb_long_hold --samples 0 -j $(JOBS) --out build/long_hold/crossings
 	$(PYTHON) doc/long_hold.py
+
+# tb_deadtime and tb_outpair use no {vdd}, which signoff refuses across corners of different VDD, so they run one crossing at a time
+crossings:
+	rm -rf build/crossings
+	status=0; \
+	signoff sim signoff/weylift_crossings.toml tb_translator tb_oneshot tb_gp6_step --corner $(subst $(space),$(comma),$(CROSSINGS)) --schematic --samples 0 -j $(JOBS) --out build/crossings/blocks || status=1; \
+	for corner in $(CROSSINGS); do \
+	  signoff sim signoff/weylift_crossings.toml tb_deadtime tb_outpair --corner $$corner --schematic --samples 0 -j 2 --out build/crossings/$$corner || status=1; \
+	done; \
+	signoff sim signoff/weylift_crossings.toml trimmed_part tb_static --schematic --samples 0 -j $(JOBS) --out build/crossings/rows || status=1; \
+	$(PYTHON) doc/crossings.py || status=1; \
+	exit $$status
+
+safe-region:
+	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
+	rm -rf build/safe_region
+	start=$$(date +%s); status=0; \
+	$(SAFE_REGION_RUN) || status=1; \
+	$(PYTHON) doc/safe_region_record.py --c1-side $(SAFE_C1_SIDES) --start-length $(SAFE_START_LENGTHS) --seconds $$(( $$(date +%s) - start )) --command "$(SAFE_REGION_RUN)" || status=1; \
+	exit $$status
+
+# tt, ss and ff come from the sign-off corners and sf and fs from the crossings, each with its own VDD and passives
+gp6-step:
+	rm -rf build/gp6_step
+	status=0; \
+	signoff sim signoff/weylift.toml tb_gp6_step --corner tt,slow,fast $(GP6_STEP_AT) --schematic --samples 0 -j $(JOBS) --out build/gp6_step/signoff || status=1; \
+	signoff sim signoff/weylift_crossings.toml tb_gp6_step --corner sf,fs $(GP6_STEP_AT) --schematic --samples 0 -j $(JOBS) --out build/gp6_step/crossings || status=1; \
+	$(PYTHON) doc/gp6_step.py || status=1; \
+	exit $$status
 
 plots:
 	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
