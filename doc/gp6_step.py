@@ -31,7 +31,7 @@ TEMP = re.compile(r"\.temp (\S+)$")
 
 
 def conditions(deck):
-    # the conditions as the run's own deck states them, so that no folder name is trusted
+    # the process and conditions as the run's own deck states them, so that no folder name is trusted
     try:
         lines = Path(deck).read_text().split("\n")
     except OSError as error:
@@ -43,12 +43,14 @@ def conditions(deck):
             match = pattern.match(line.strip())
             if match:
                 name = key or match.group(1)
-                if name in found:
-                    raise RecordError(f"{deck}: {name} is set twice")
                 try:
-                    found[name] = float(match.groups()[-1])
+                    value = float(match.groups()[-1])
                 except ValueError:
                     raise RecordError(f"{deck}: {name} is not a number") from None
+                # signoff repeats the corner's parameters after the deck, so only a second, different value is an error
+                if found.get(name, value) != value:
+                    raise RecordError(f"{deck}: {name} is set twice, to different values")
+                found[name] = value
     if not title or set(found) != {"vpp", "vddl", "temp"}:
         raise RecordError(f"{deck}: cannot read the corner, VPP, VDDL and temperature")
     return title.group(1), found["vpp"], found["vddl"], found["temp"]
@@ -118,7 +120,7 @@ def main():
 
     for _, _, corner in chosen:
         for vpp, vddl, temp in product(VPPS, VDDLS, TEMPS):
-            if steps.get((corner["name"], vpp, vddl, temp)) is None:
+            if steps.get((corner["process"], vpp, vddl, temp)) is None:
                 problems.append(f"{corner['name']} at VPP {vpp:g} V, VDDL {vddl:g} V and {temp:g} C has no step")
     if problems:
         for problem in problems:
@@ -127,7 +129,7 @@ def main():
 
     summary = []
     for _, _, corner in chosen:
-        name = corner["name"]
+        name = corner["process"]
         values = [steps[(name, *point)] for point in product(VPPS, VDDLS, TEMPS)]
         summary.append((corner, min(values), max(values), terms(steps, name)))
     movement = max(high - low for _, low, high, _ in summary)
@@ -178,8 +180,8 @@ def main():
             f"{found['temperature']:.3f} | {'yes' if high - low <= AIM_V else 'no'} |"
         )
     verdict = "met at every process" if met else "not met"
-    process = {corner["name"]: corner["process"] for _, _, corner in chosen}
-    beyond = [(place, step) for place, step in sorted(steps.items()) if place[0] in process and step > limit]
+    swept = {corner["process"] for _, _, corner in chosen}
+    beyond = [(place, step) for place, step in sorted(steps.items()) if place[0] in swept and step > limit]
     lines += [
         "",
         f"The largest movement is {movement:.3f} V, so the {AIM_V:g} V aim is {verdict}. The largest term is {largest}.",
@@ -197,12 +199,12 @@ def main():
         ]
         for (corner, vpp, vddl, temp), step in beyond:
             width = widths.get((corner, vpp, vddl, temp))
-            lines.append(f"| {process[corner]} | {vpp:g} | {vddl:g} | {temp:g} | {step:.3f} | {'not measured' if width is None else f'{width:.4g}'} |")
+            lines.append(f"| {corner} | {vpp:g} | {vddl:g} | {temp:g} | {step:.3f} | {'not measured' if width is None else f'{width:.4g}'} |")
     else:
         lines.append(f"No point exceeds the specification's {limit:g} V gate stress limit.")
     lines += ["", "## Step at each point", ""]
     for _, _, corner in chosen:
-        name = corner["name"]
+        name = corner["process"]
         lines += [
             f"### {corner['process']}",
             "",

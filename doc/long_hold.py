@@ -1,6 +1,7 @@
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,7 +27,8 @@ FIGURES = (
     "hold_high_drop_end_mv",
 )
 LINE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
-RUN_NAME = re.compile(r"^(?P<corner>[a-z_]+)_vpp_(?P<vpp>[0-9.]+)$")
+RUN_NAME = re.compile(r"^(?P<corner>[a-z_]+?)(_vpp_(?P<vpp>[0-9.]+))?$")
+CROSSINGS = ROOT / "signoff" / "weylift_crossings.limits.toml"
 
 
 class RecordError(Exception):
@@ -66,18 +68,37 @@ def longest_high_ms(start_v, end_v, drop_mv):
     return math.inf, "none"
 
 
+def crossing_vpp(limits=CROSSINGS):
+    # a crossing's run carries no VPP in its name, so its VPP is the one its corner sets
+    try:
+        corners = tomllib.loads(Path(limits).read_text())["corner"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"cannot read the crossings from {limits} ({error})") from None
+    return {corner["name"]: corner.get("params", {}).get("vpp") for corner in corners}
+
+
+def run_vpp(name, vpps):
+    match = RUN_NAME.match(name)
+    if not match:
+        raise RecordError(f"{name}: not a corner or crossing run")
+    if match.group("vpp") is not None:
+        return match.group("corner"), float(match.group("vpp"))
+    if vpps.get(name) is None:
+        raise RecordError(f"{name}: no VPP in the run's name and no crossing of that name")
+    return name, float(vpps[name])
+
+
 def runs():
     rows = []
+    vpps = crossing_vpp()
     for kind, folder in RUNS:
         if not folder.is_dir():
             raise RecordError(f"no runs in {folder}, run make long-hold first")
         for run in sorted(folder.iterdir()):
-            match = RUN_NAME.match(run.name)
-            if not match:
-                raise RecordError(f"{run}: not a corner and VPP run")
+            corner, vpp = run_vpp(run.name, vpps)
             figures = read_figures(run / "command.log")
             longest = longest_high_ms(figures["hold_high_start_v"], figures["hold_high_end_v"], figures["hold_high_drop_start_mv"])
-            rows.append((kind, match.group("corner"), float(match.group("vpp")), figures, longest))
+            rows.append((kind, corner, vpp, figures, longest))
     return rows
 
 

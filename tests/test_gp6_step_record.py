@@ -36,6 +36,12 @@ def test_a_garbled_deck_fails(tmp_path, text):
         record.conditions(deck)
 
 
+def test_a_repeated_equal_setting_is_read(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(DECK + ".param vddl=5.5\n.param vpp=7.5\n")
+    assert record.conditions(deck) == ("slow", 7.5, 5.5, 70.0)
+
+
 def test_a_missing_deck_fails(tmp_path):
     with pytest.raises(record.RecordError):
         record.conditions(tmp_path / "run.sp")

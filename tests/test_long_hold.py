@@ -52,3 +52,18 @@ def test_the_shortest_time_is_named_in_either_order(order):
 def test_a_garbled_or_short_log_fails(name):
     with pytest.raises(long_hold.RecordError):
         long_hold.read_figures(CASES / name)
+
+
+def test_a_corner_run_takes_its_vpp_from_its_name():
+    assert long_hold.run_vpp("slow_vpp_10.0", {}) == ("slow", 10.0)
+
+
+def test_a_crossing_run_takes_its_vpp_from_its_corner():
+    vpps = long_hold.crossing_vpp()
+    assert long_hold.run_vpp("fast_hot_low", vpps) == ("fast_hot_low", 9.0)
+
+
+@pytest.mark.parametrize("name", ["nokit_corner", "tt_vpp_", "Fast-9"])
+def test_an_unknown_run_name_fails(name):
+    with pytest.raises(long_hold.RecordError):
+        long_hold.run_vpp(name, {"fast_hot_low": 9.0})

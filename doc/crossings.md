@@ -89,55 +89,56 @@ Every block works at every crossing.
 
 | Figure | Netlist | slow_hot | slow_cold_high | fast_cold | fast_hot_low | slow_passives_low | fast_passives_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|---|
-| tau1_rise_ns | schematic | 6.612 | 4.098 | 3.742 | 5.972 | 5.098 | 4.842 | 4.999 | 4.551 |
-| tau1_fall_ns | schematic | 13.29 | 7.992 | 7.144 | 11.81 | 10.1 | 9.389 | 9.68 | 9.056 |
-| vgn1_width_ns | schematic | 5.806 | 3.511 | 3.212 | 5.274 | 4.388 | 4.24 | 4.382 | 3.914 |
+| tau1_rise_ns | schematic | 6.611 | 4.097 | 3.742 | 5.972 | 5.097 | 4.842 | 4.999 | 4.551 |
+| tau1_fall_ns | schematic | 13.29 | 7.992 | 7.143 | 11.81 | 10.1 | 9.388 | 9.681 | 9.056 |
+| vgn1_width_ns | schematic | 5.789 | 3.502 | 3.205 | 5.262 | 4.373 | 4.232 | 4.37 | 3.904 |
 | t7_ns | schematic | 11.47 | 7.012 | 6.296 | 10.23 | 8.781 | 8.205 | 8.457 | 7.893 |
-| gap_ns | schematic | 4.86 | 2.914 | 2.554 | 4.26 | 3.683 | 3.363 | 3.458 | 3.342 |
-| tau2_ns | schematic | 19.92 | 10.6 | 7.614 | 13.85 | 13.78 | 11.64 | 11.05 | 12.87 |
-| gp6_step_v | schematic | 4.749 | 3.815 | 3.766 | 3.236 | 4.292 | 3.803 | 4.693 | 4.733 |
-| gp6_start_v | schematic | 1.825 | 0.01814 | -0.01576 | -0.01253 | 1.307 | -0.01378 | 1.177 | 1.52 |
-| meter_trip_v | schematic | 1.736 | 2.068 | 2.029 | 1.706 | 1.714 | 2.074 | 1.75 | 2.02 |
-| meter_swing_v | schematic | 2.748 | 3.413 | 3.446 | 2.777 | 2.766 | 3.409 | 3.232 | 2.961 |
-| trip_to_end_ns | schematic | 0.7683 | 0.5522 | 0.4921 | 0.718 | 0.6142 | 0.6866 | 0.5325 | 0.7155 |
+| gap_ns | schematic | 4.861 | 2.915 | 2.554 | 4.26 | 3.684 | 3.363 | 3.458 | 3.342 |
+| tau2_ns | schematic | 19.84 | 10.55 | 7.562 | 13.71 | 13.73 | 11.46 | 11 | 12.75 |
+| gp6_step_v | schematic | 3.185 | 3.798 | 3.897 | 3.245 | 3.255 | 3.78 | 3.651 | 3.365 |
+| gp6_start_v | schematic | -0.01152 | -0.01501 | -0.0187 | -0.01416 | -0.01432 | -0.01508 | -0.0149 | -0.0146 |
+| meter_trip_v | schematic | 1.736 | 2.066 | 2.024 | 1.702 | 1.714 | 2.061 | 1.746 | 2.018 |
+| meter_swing_v | schematic | 2.749 | 3.415 | 3.451 | 2.78 | 2.766 | 3.422 | 3.236 | 2.964 |
+| trip_to_end_ns | schematic | 0.6754 | 0.4991 | 0.4391 | 0.5741 | 0.5675 | 0.5177 | 0.4778 | 0.5838 |
 | overlap_ns | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | vgn2_end_ns | schematic | 0.3 | 0.24 | 0.227 | 0.276 | 0.269 | 0.25 | 0.257 | 0.254 |
 | vgn2_cut_ok | schematic | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| min_tau1_ns | schematic | 6.612 | 4.098 | 3.742 | 5.967 | 5.098 | 4.843 | 5 | 4.552 |
-| vgn1_dip_v | schematic | 2.86 | 3.654 | 3.733 | 2.953 | 2.845 | 3.749 | 3.397 | 3.208 |
+| min_tau1_ns | schematic | 6.612 | 4.097 | 3.742 | 5.969 | 5.097 | 4.843 | 5 | 4.552 |
+| vgn1_dip_v | schematic | 2.864 | 3.655 | 3.734 | 2.956 | 2.846 | 3.752 | 3.399 | 3.209 |
 | vgn2_on_fall | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| vgn2_low_max_v | schematic | 0.002461 | 0.0002284 | 0.0001618 | 0.002626 | 0.00225 | 0.0004506 | 0.0007429 | 0.0009204 |
-| vgn_again_v | schematic | 0.00124 | 0.001436 | 0.001548 | 0.001265 | 0.001095 | 0.001489 | 0.001342 | 0.001278 |
-| vgn1_top_v | schematic | 3.524 | 4.364 | 4.493 | 3.644 | 3.448 | 4.554 | 4.066 | 3.916 |
-| vgn1_rise_ns | schematic | 0.8137 | 0.3832 | 0.3193 | 0.6163 | 0.6466 | 0.3888 | 0.4106 | 0.5322 |
-| vgn1_fall_ns | schematic | 0.1217 | 0.0917 | 0.08673 | 0.1141 | 0.09879 | 0.1058 | 0.1027 | 0.09917 |
-| vgn2_rise_ns | schematic | 0.25 | 0.1881 | 0.1787 | 0.2349 | 0.2113 | 0.211 | 0.2072 | 0.2041 |
-| vgn2_fall_ns | schematic | 0.232 | 0.1846 | 0.1778 | 0.2247 | 0.1938 | 0.2126 | 0.1964 | 0.199 |
-| hold_fall_ns | schematic | 0.3069 | 0.2443 | 0.2303 | 0.2762 | 0.2699 | 0.2561 | 0.2495 | 0.2601 |
-| hold_rise_ns | schematic | 0.4109 | 0.3053 | 0.2809 | 0.3566 | 0.3695 | 0.3116 | 0.3233 | 0.3252 |
-| idle_high_na | schematic | 1.012 | 0.7707 | 0.8783 | 3.628 | 0.5278 | 5.498 | 1.537 | 0.6314 |
-| idle_low_na | schematic | 9.513 | 8.571 | 6.091 | 9.777 | 2.682 | 13.9 | 7.528 | 7.457 |
-| vddl_idle_na | schematic | 9.513 | 8.571 | 6.091 | 9.777 | 2.682 | 13.9 | 7.528 | 7.457 |
-| vdd_idle_na | schematic | 0.117 | 0.01158 | 0.01858 | 0.6138 | 0.00894 | 0.7238 | 0.1676 | 0.01167 |
+| vgn2_low_max_v | schematic | 0.002578 | 0.0002958 | 0.0001684 | 0.00228 | 0.002061 | 0.0009514 | 0.001297 | 0.001269 |
+| vgn_again_v | schematic | 0.001001 | 0.001271 | 0.00138 | 0.001036 | 0.0009698 | 0.001317 | 0.00114 | 0.001178 |
+| vgn1_top_v | schematic | 3.524 | 4.357 | 4.49 | 3.633 | 3.447 | 4.556 | 4.062 | 3.917 |
+| vgn1_rise_ns | schematic | 0.761 | 0.3371 | 0.2811 | 0.544 | 0.6014 | 0.3513 | 0.3715 | 0.4853 |
+| vgn1_fall_ns | schematic | 0.1229 | 0.09364 | 0.08744 | 0.1144 | 0.09964 | 0.1062 | 0.1036 | 0.09913 |
+| vgn2_rise_ns | schematic | 0.2505 | 0.188 | 0.1787 | 0.2349 | 0.2112 | 0.2111 | 0.2074 | 0.2041 |
+| vgn2_fall_ns | schematic | 0.2311 | 0.183 | 0.1762 | 0.2192 | 0.193 | 0.2082 | 0.1941 | 0.197 |
+| hold_fall_ns | schematic | 0.3068 | 0.2443 | 0.2303 | 0.2762 | 0.2698 | 0.2561 | 0.2494 | 0.26 |
+| hold_rise_ns | schematic | 0.4103 | 0.305 | 0.2811 | 0.3584 | 0.369 | 0.3118 | 0.323 | 0.3252 |
+| idle_high_na | schematic | 1.024 | 0.7822 | 0.8889 | 3.641 | 0.5375 | 5.515 | 1.547 | 0.6416 |
+| idle_low_na | schematic | 9.886 | 9.134 | 6.132 | 9.921 | 6.27 | 14.14 | 7.941 | 7.502 |
+| vddl_idle_na | schematic | 9.886 | 9.134 | 6.132 | 9.921 | 6.27 | 14.14 | 7.941 | 7.502 |
+| vdd_idle_na | schematic | 0.117 | 0.01099 | 0.01957 | 0.6138 | 0.00894 | 0.7238 | 0.1689 | 0.01167 |
 
 ### tb_gp6_step
 
 | Figure | Netlist | slow_hot | slow_cold_high | fast_cold | fast_hot_low | slow_passives_low | fast_passives_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|---|
-| gp6_step_v | schematic | 3.22 | 3.84 | 3.901 | 3.309 | 3.283 | 3.875 | 3.692 | 3.424 |
-| gp6_step_repeat_v | schematic | 0.001699 | 0.02065 | 0.131 | 0.009339 | 0.05368 | 0.001138 | 0.009261 | 0.01276 |
-| gp6_peak_v | schematic | 3.22 | 3.84 | 3.901 | 3.309 | 3.283 | 3.877 | 3.692 | 3.424 |
-| gp6_overshoot_v | schematic | 0 | -1e-06 | 0 | 0 | 0 | 0.001138 | 0 | 0 |
-| gp6_return_v | schematic | 0.003089 | -2.722e-05 | -0.001682 | 0.001591 | 0.002199 | -0.000522 | -0.001216 | 0.001043 |
-| vgn2_width_ns | schematic | 20.29 | 10.81 | 7.8 | 14.2 | 14.07 | 11.91 | 11.29 | 13.16 |
+| gp6_step_v | schematic | 3.232 | 3.858 | 3.972 | 3.305 | 3.313 | 3.841 | 3.714 | 3.421 |
+| gp6_step_repeat_v | schematic | 0.003173 | 0.004043 | 0.004234 | 0.00342 | 0.0036 | 0.003373 | 0.003428 | 0.003627 |
+| gp6_peak_v | schematic | 3.232 | 3.858 | 3.972 | 3.305 | 3.313 | 3.841 | 3.714 | 3.421 |
+| gp6_overshoot_v | schematic | 0 | 1e-06 | 0 | 0 | -1e-06 | 1e-06 | 0 | 0 |
+| gp6_return_v | schematic | 0.008024 | 0.007493 | 0.002095 | 0.004127 | 0.00741 | 0.003738 | 0.002139 | 0.006654 |
+| vgn2_width_ns | schematic | 20.18 | 10.76 | 7.75 | 14.01 | 14.03 | 11.69 | 11.23 | 13.01 |
+| rated_gate_max_v | schematic | 3.99 | 4.828 | 4.909 | 4.11 | 3.908 | 5.015 | 4.491 | 4.4 |
 
 ### tb_outpair
 
 | Figure | Netlist | slow_hot | slow_cold_high | fast_cold | fast_hot_low | slow_passives_low | fast_passives_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|---|
 | edges_ok | schematic | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
-| out_rise_ns | schematic | 8.439 | 7.058 | 6.831 | 8.124 | 7.038 | 8.122 | 7.535 | 7.364 |
-| out_fall_ns | schematic | 12.97 | 1.227 | 1.168 | 10.67 | 2.211 | 3.639 | 1.494 | 2.522 |
+| out_rise_ns | schematic | 8.44 | 7.049 | 6.826 | 8.124 | 7.041 | 8.125 | 7.535 | 7.343 |
+| out_fall_ns | schematic | 31.09 | 5.443 | 2.2 | 24.27 | 19.87 | 11.64 | 10.19 | 15.73 |
 
 ## Specification rows
 
@@ -146,11 +147,11 @@ Each crossing column gives the worst value over VPP 6 and 9 V, with the code tha
 | Row | Limit | Netlist | slow_hot | slow_cold_high | fast_cold | fast_hot_low | slow_passives_low | fast_passives_high | sf | fs | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | function_crossings | at least 4 | schematic | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | met |
-| tpd_rise_crossings | at most 60 ns | schematic | 32.51 | 18.87 | 15.74 | 26.23 | 24.38 | 20.96 | 21.47 | 22.23 | met |
+| tpd_rise_crossings | at most 60 ns | schematic | 32.96 | 19.09 | 15.87 | 26.58 | 24.67 | 20.91 | 21.72 | 22.17 | met |
 | tpd_fall_crossings | at most 60 ns | schematic | 16.49 | 10.83 | 8.99 | 13.3 | 13.27 | 11.01 | 11.51 | 11.82 | met |
-| charge_overhead_crossings | at most 25 % | schematic | 17.11 | 21.06 | 16.52 | 13.46 | 14.56 | 19.44 | 17.72 | 15.55 | met |
-| drop_trimmed_crossings | at most 250 mV | schematic | 183.4 | 121.9 | 130.8 | 180.3 | 148.5 | 147.8 | 145.5 | 151.6 | met |
-| gate_stress_crossings | at most 5.4 V | schematic | 3.392 | 4.051 | 3.713 | 3.164 | 3.458 | 3.689 | 3.707 | 3.269 | met |
-| vgs_off_crossings | at most 0.4 V | schematic | 0.01034 | 0.02221 | 0.01595 | 0.01248 | 0.007766 | 0.02847 | 0.0173 | 0.01117 | met |
-| static_in_low_crossings | at most 100 nA | schematic | 55.04 | 54.97 | 54.98 | 55.42 | 54.91 | 55.51 | 55.03 | 54.97 | met |
-| static_in_high_crossings | at most 100 nA | schematic | 1.126 | 0.9824 | 0.9929 | 1.59 | 0.9472 | 1.671 | 1.082 | 0.9685 | met |
+| charge_overhead_crossings | at most 25 % | schematic | 15.39 | 19.04 | 13.79 | 11.91 | 12.89 | 18.18 | 15.91 | 14.47 | met |
+| drop_trimmed_crossings | at most 250 mV | schematic | 194.9 | 127 | 126.7 | 194.8 | 156.7 | 149.9 | 153 | 152.7 | met |
+| gate_stress_crossings | at most 5.4 V | schematic | 3.235 | 3.861 | 3.564 | 2.984 | 3.317 | 3.645 | 3.529 | 3.252 | met |
+| vgs_off_crossings | at most 0.4 V | schematic | 0.01072 | 0.02527 | 0.01675 | 0.01283 | 0.01063 | 0.03011 | 0.0178 | 0.0116 | met |
+| static_in_low_crossings | at most 100 nA | schematic | 55.23 | 55.14 | 55.16 | 55.64 | 55.08 | 55.73 | 55.22 | 55.14 | met |
+| static_in_high_crossings | at most 100 nA | schematic | 1.309 | 1.151 | 1.163 | 1.819 | 1.103 | 1.899 | 1.26 | 1.137 | met |

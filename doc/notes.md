@@ -78,6 +78,10 @@ The first trip inverter switched with the meter at 1.0 V, where the replica's li
 
 The meter latch pulled the meter to VSS after the trip, so the replica cascode's source sat on VSS with VDDL on its gate. Excursions of 0.1 mV below VSS, inside the solver's tolerance, read as 5.5001 V of gate-source voltage at VDDL 5.5 V. The trip now sets a latch that holds VGN2 off, and the meter is returned to VDDL at once.
 
+## Trip that chattered after the latch set
+
+With the meter's restore taken from tripped_b, the restore began as the latch's second gate switched, lifted the meter back above the trip before the latch held, and the trip chattered for 5 to 12 ns. The restore is driven by an inverter on tripped, one stage after the latch has closed, and VGN2 ends once.
+
 ## Short low pulses that leave OUT high
 
 A low input pulse of 12 to 30 ns starts a falling and then a rising sequence, but leaves OUT high, so the rising sequence gets no feedthrough from OUT and ends gp6 deeper. With the wider M6 and two C1 units gp6 ended 0.105 V deeper than after a full edge at the fast corner and VPP 6 V. C1 is three 27 um units, about 4.6 pF, and the excess is 0.075 V.
@@ -85,3 +89,5 @@ A low input pulse of 12 to 30 ns starts a falling and then a rising sequence, bu
 ## Long OUT-high hold towards more stress
 
 The 50 ms OUT-high hold ended with 0.6 V more gate drive at the fast corner, and more at tt and slow too. The new leg units are wider and leak about four times the first cut's, and the 40 um off PMOS keeper could not follow them: between the sf and fs corners the NMOS and PMOS leakage move apart by a factor of 100. The keeper is a PMOS mirror that returns three times the leakage of ten disabled leg units to gp6, so the pull-up follows the legs at every corner.
+
+With the mirror in place the net leakage on gp6 is a pull-up at every corner and crossing in `make long-hold` (doc/long_hold.md). At ff and 70 C it is strong enough that the drop reaches 250 mV after about 34 ms of OUT-high hold at fast_hot_low, which the datasheet states as the longest OUT-high time there.
