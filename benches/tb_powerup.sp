@@ -56,7 +56,8 @@ foreach order 012 021 102 120 201 210
     alterparam tvpp = $&t_vpp
     alterparam inhigh = $level
     reset
-    tran 100n 120u
+    * The step is held to 20 ns because with longer steps the trapezoidal rule let the meter's trip latch fall back during a slow VDD ramp, which doubled VGN2 in the simulation only.
+    tran 100n 120u 0 20n
     let stress = v(vpp)-v(xdut.gp6)
     let conducting = stress gt 0.4
     meas tran on_time integ conducting from=0 to=120u

@@ -200,7 +200,7 @@ def record(found, rows, sides, lengths, seconds, command):
         f"`{command}`, on the schematic netlists with estimated wire loads, without mismatch. "
         f"The corners are tt, slow and fast of signoff/weylift.limits.toml, with VPP 6 and 9 V. "
         f"The grid is c1_side {', '.join(f'{side:g}' for side in sides)} um by start_length {', '.join(f'{length:g}' for length in lengths)} um, "
-        f"{len(found) * len(VPPS)} runs in {seconds / 60:.0f} minutes at three at a time. "
+        f"{len(found) * len(VPPS)} runs in {seconds / 60:.0f} minutes. "
         "Every figure here is from the schematic, none from the model or an extracted layout.",
         "",
         "![safe region](plots/safe_region.png)",

@@ -78,6 +78,10 @@ The first trip inverter switched with the meter at 1.0 V, where the replica's li
 
 The meter latch pulled the meter to VSS after the trip, so the replica cascode's source sat on VSS with VDDL on its gate. Excursions of 0.1 mV below VSS, inside the solver's tolerance, read as 5.5001 V of gate-source voltage at VDDL 5.5 V. The trip now sets a latch that holds VGN2 off, and the meter is returned to VDDL at once.
 
+## Power-up stress that came from the time step
+
+With IN high and VDD the last supply to ramp, tb_powerup gave 5.9 to 9.0 V of VPP minus Vgp6 at tt and fast, but not on every rerun of the same deck. The first edge comes at VDD of about 0.9 V, and in those runs the trip latch set and fell back within a nanosecond, the meter was restored, and VGN2 ran on for a second full meter ramp. The same case with a 10 or 20 ns step limit, with reltol 1e-5 or with Gear integration stays at 3.2 to 3.4 V, so the fall-back is trapezoidal ringing at steps of up to 2.4 us. The power-up deck holds its step to 20 ns.
+
 ## Trip that chattered after the latch set
 
 With the meter's restore taken from tripped_b, the restore began as the latch's second gate switched, lifted the meter back above the trip before the latch held, and the trip chattered for 5 to 12 ns. The restore is driven by an inverter on tripped, one stage after the latch has closed, and VGN2 ends once.

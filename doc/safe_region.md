@@ -8,7 +8,7 @@ A point is safe when every one of these holds at VPP 6 and 9 V: safe_bbm_fall at
 
 ## Run
 
-`signoff sim benches/safe_region.toml safe_region --corner tt,slow,fast --at vpp=6,9 --at c1_side=12.75,18.09,22.2,27,28.71 --at start_length=2,4,7,10,13 --schematic --samples 0 -j 3 --out build/safe_region`, on the schematic netlists with estimated wire loads, without mismatch. The corners are tt, slow and fast of signoff/weylift.limits.toml, with VPP 6 and 9 V. The grid is c1_side 12.75, 18.09, 22.2, 27, 28.71 um by start_length 2, 4, 7, 10, 13 um, 150 runs in 34 minutes at three at a time. Every figure here is from the schematic, none from the model or an extracted layout.
+`signoff sim benches/safe_region.toml safe_region --corner tt,slow,fast --at vpp=6,9 --at c1_side=12.75,18.09,22.2,27,28.71 --at start_length=2,4,7,10,13 --schematic --samples 0 -j 2 --out build/safe_region`, on the schematic netlists with estimated wire loads, without mismatch. The corners are tt, slow and fast of signoff/weylift.limits.toml, with VPP 6 and 9 V. The grid is c1_side 12.75, 18.09, 22.2, 27, 28.71 um by start_length 2, 4, 7, 10, 13 um, 150 runs in 65 minutes. Every figure here is from the schematic, none from the model or an extracted layout.
 
 ![safe region](plots/safe_region.png)
 
@@ -18,9 +18,9 @@ A point is safe when every one of these holds at VPP 6 and 9 V: safe_bbm_fall at
 At tt, every point from C1 of 3 pF up is safe, at every gap from -1.93 to 9.7 ns.
 At slow, every point from C1 of 3.37 pF up is safe, at every gap from -2.12 to 10.5 ns.
 At fast, every point from C1 of 2.65 pF up is safe, at every gap from -1.92 to 9.63 ns.
-At tt, the design point has C1 of 4.424 pF and a gap of 3.361 ns, and is safe.
-At slow, the design point has C1 of 4.967 pF and a gap of 3.649 ns, and is safe.
-At fast, the design point has C1 of 3.91 pF and a gap of 3.322 ns, and is safe.
+At tt, the design point has C1 of 4.425 pF and a gap of 3.36 ns, and is safe.
+At slow, the design point has C1 of 4.968 pF and a gap of 3.648 ns, and is safe.
+At fast, the design point has C1 of 3.91 pF and a gap of 3.321 ns, and is safe.
 
 ## Points
 
@@ -28,78 +28,78 @@ Each criterion column gives the worst value over VPP 6 and 9 V. The gap is the s
 
 | Corner | c1_side (um) | C1 (pF) | start_length (um) | Gap (ns) | Code | bbm fall (ns) | bbm rise (ns) | stress (V) | drop (mV) | overhead (%) | reject | Safe | Failed |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 12.75 | 0.9986 | 2 | -1.93 | 0 | 6.533 | 11.85 | 8.673 | 91.68 | 12.43 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| tt | 12.75 | 0.9989 | 4 | 0.1852 | 0 | 6.528 | 12.44 | 9.055 | 91.63 | 10.98 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| tt | 12.75 | 0.9989 | 7 | 3.358 | 0 | 6.527 | 15.61 | 9.055 | 91.63 | 12.69 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| tt | 12.75 | 0.9989 | 10 | 6.531 | 0 | 6.532 | 18.78 | 9.055 | 91.63 | 11.02 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| tt | 12.75 | 0.9989 | 13 | 9.699 | 0 | 6.527 | 21.95 | 9.055 | 91.63 | 11.93 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| tt | 18.09 | 1.997 | 2 | -1.93 | 0 | 5.654 | 12.42 | 5.473 | 103.8 | 14.75 | 0 | no | safe_gate_stress at 9 V |
-| tt | 18.09 | 1.996 | 4 | 0.1851 | 0 | 5.44 | 13.23 | 6.051 | 97.3 | 14.7 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| tt | 18.09 | 1.997 | 7 | 3.358 | 0 | 5.444 | 16.4 | 6.052 | 97.35 | 14.71 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| tt | 18.09 | 1.996 | 10 | 6.532 | 0 | 5.444 | 19.57 | 6.052 | 97.38 | 14.93 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| tt | 18.09 | 1.997 | 13 | 9.7 | 0 | 5.452 | 22.74 | 6.052 | 97.4 | 14.71 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| tt | 22.2 | 2.998 | 2 | -1.93 | 0 | 5.42 | 13.03 | 3.912 | 133.4 | 14.87 | 0 | yes | none |
-| tt | 22.2 | 2.998 | 4 | 0.1851 | 0 | 5.162 | 14.02 | 4.295 | 123 | 15.23 | 0 | yes | none |
-| tt | 22.2 | 2.998 | 7 | 3.358 | 0 | 5.166 | 17.19 | 4.295 | 123 | 14.9 | 0 | yes | none |
-| tt | 22.2 | 2.998 | 10 | 6.531 | 0 | 5.173 | 20.36 | 4.296 | 123.1 | 14.9 | 0 | yes | none |
-| tt | 22.2 | 2.998 | 13 | 9.699 | 0 | 5.167 | 23.53 | 4.296 | 123.2 | 14.78 | 0 | yes | none |
-| tt | 27 | 4.425 | 2 | -1.927 | 4 | 4.579 | 13.22 | 3.475 | 148.4 | 17.71 | 0 | yes | none |
-| tt | 27 | 4.424 | 4 | 0.1867 | 2 | 4.667 | 14.74 | 3.389 | 152.6 | 16.37 | 0 | yes | none |
-| tt | 27 | 4.424 | 7 | 3.361 | 3 | 4.486 | 17.74 | 3.569 | 144.6 | 17.06 | 0 | yes | none |
-| tt | 27 | 4.424 | 10 | 6.534 | 3 | 4.482 | 20.91 | 3.569 | 144.7 | 16.97 | 0 | yes | none |
-| tt | 27 | 4.425 | 13 | 9.702 | 3 | 4.487 | 24.08 | 3.57 | 144.8 | 16.97 | 0 | yes | none |
-| tt | 28.71 | 4.999 | 2 | -1.926 | 6 | 4.168 | 13.22 | 3.427 | 150.4 | 19.02 | 0 | yes | none |
-| tt | 28.71 | 4.999 | 4 | 0.1892 | 5 | 4.061 | 14.62 | 3.514 | 146.5 | 18.39 | 0 | yes | none |
-| tt | 28.71 | 4.999 | 7 | 3.362 | 5 | 4.069 | 17.79 | 3.514 | 146.6 | 18.32 | 0 | yes | none |
-| tt | 28.71 | 4.999 | 10 | 6.535 | 5 | 4.079 | 20.96 | 3.516 | 146.7 | 18.36 | 0 | yes | none |
-| tt | 28.71 | 4.999 | 13 | 9.703 | 5 | 4.081 | 24.13 | 3.516 | 146.7 | 18.37 | 0 | yes | none |
-| slow | 12.75 | 1.13 | 2 | -2.116 | 0 | 7.258 | 13.29 | 8.33 | 88.15 | 12.39 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| slow | 12.75 | 1.13 | 4 | 0.1949 | 0 | 7.258 | 13.97 | 8.88 | 88.11 | 11.39 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| slow | 12.75 | 1.13 | 7 | 3.646 | 0 | 7.256 | 17.42 | 8.88 | 88.11 | 11.39 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| slow | 12.75 | 1.13 | 10 | 7.087 | 0 | 7.258 | 20.86 | 8.88 | 88.11 | 11.39 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| slow | 12.75 | 1.13 | 13 | 10.52 | 0 | 7.256 | 24.29 | 8.88 | 88.11 | 11.39 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| slow | 18.09 | 2.25 | 2 | -2.116 | 0 | 6.353 | 14.22 | 5.104 | 104.8 | 14.41 | 0 | yes | none |
-| slow | 18.09 | 2.25 | 4 | 0.195 | 0 | 6.175 | 15.15 | 5.512 | 99.5 | 14.39 | 0 | no | safe_gate_stress at 9 V |
-| slow | 18.09 | 2.25 | 7 | 3.645 | 0 | 6.168 | 18.59 | 5.513 | 99.5 | 14.39 | 0 | no | safe_gate_stress at 9 V |
-| slow | 18.09 | 2.25 | 10 | 7.087 | 0 | 6.169 | 22.04 | 5.513 | 99.49 | 14.41 | 0 | no | safe_gate_stress at 9 V |
-| slow | 18.09 | 2.25 | 13 | 10.52 | 0 | 6.169 | 25.47 | 5.514 | 99.48 | 14.39 | 0 | no | safe_gate_stress at 9 V |
-| slow | 22.2 | 3.372 | 2 | -2.116 | 0 | 6.179 | 15.19 | 3.649 | 139.8 | 14.67 | 0 | yes | none |
-| slow | 22.2 | 3.372 | 4 | 0.1949 | 0 | 5.981 | 16.32 | 3.894 | 130.9 | 14.44 | 0 | yes | none |
-| slow | 22.2 | 3.372 | 7 | 3.646 | 0 | 5.976 | 19.77 | 3.894 | 130.9 | 14.39 | 0 | yes | none |
-| slow | 22.2 | 3.372 | 10 | 7.087 | 0 | 5.977 | 23.21 | 3.895 | 130.9 | 14.68 | 0 | yes | none |
-| slow | 22.2 | 3.372 | 13 | 10.52 | 0 | 5.978 | 26.64 | 3.895 | 130.9 | 14.44 | 0 | yes | none |
-| slow | 27 | 4.968 | 2 | -2.112 | 5 | 5.067 | 15.35 | 3.389 | 151.6 | 17.82 | 0 | yes | none |
-| slow | 27 | 4.968 | 4 | 0.1981 | 4 | 5.034 | 16.91 | 3.413 | 150.6 | 17.14 | 0 | yes | none |
-| slow | 27 | 4.967 | 7 | 3.649 | 4 | 5.035 | 20.36 | 3.414 | 150.5 | 17.12 | 0 | yes | none |
-| slow | 27 | 4.968 | 10 | 7.09 | 4 | 5.036 | 23.8 | 3.415 | 150.5 | 17.1 | 0 | yes | none |
-| slow | 27 | 4.968 | 13 | 10.52 | 4 | 5.034 | 27.23 | 3.415 | 150.5 | 17.15 | 0 | yes | none |
-| slow | 28.71 | 5.61 | 2 | -2.111 | 7 | 4.609 | 15.39 | 3.324 | 155.2 | 19.17 | 0 | yes | none |
-| slow | 28.71 | 5.611 | 4 | 0.1997 | 6 | 4.583 | 17.01 | 3.348 | 154 | 18.49 | 0 | yes | none |
-| slow | 28.71 | 5.611 | 7 | 3.65 | 6 | 4.573 | 20.45 | 3.349 | 154 | 18.48 | 0 | yes | none |
-| slow | 28.71 | 5.611 | 10 | 7.091 | 6 | 4.575 | 23.9 | 3.35 | 153.9 | 18.5 | 0 | yes | none |
-| slow | 28.71 | 5.611 | 13 | 10.52 | 6 | 4.576 | 27.33 | 3.35 | 153.9 | 18.51 | 0 | yes | none |
-| fast | 12.75 | 0.876 | 2 | -1.917 | 0 | 6.061 | 11.46 | 8.825 | 98.09 | 12.84 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| fast | 12.75 | 0.876 | 4 | 0.1734 | 0 | 6.026 | 12.01 | 9.114 | 98.01 | 11.11 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| fast | 12.75 | 0.876 | 7 | 3.32 | 0 | 6.026 | 15.15 | 9.113 | 98.01 | 11.32 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| fast | 12.75 | 0.8759 | 10 | 6.473 | 0 | 6.028 | 18.3 | 9.112 | 98.01 | 11.23 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| fast | 12.75 | 0.876 | 13 | 9.625 | 0 | 6.026 | 21.45 | 9.112 | 98.01 | 11.1 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| fast | 18.09 | 1.759 | 2 | -1.917 | 0 | 5.364 | 11.85 | 5.766 | 111 | 15.01 | 0 | no | safe_gate_stress at 9 V |
-| fast | 18.09 | 1.759 | 4 | 0.1735 | 0 | 5.027 | 12.6 | 6.59 | 102.5 | 14.74 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| fast | 18.09 | 1.759 | 7 | 3.32 | 0 | 5.053 | 15.74 | 6.577 | 103.1 | 14.8 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| fast | 18.09 | 1.759 | 10 | 6.473 | 0 | 5.028 | 18.9 | 6.568 | 102.5 | 14.76 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| fast | 18.09 | 1.759 | 13 | 9.625 | 0 | 5.003 | 22.04 | 6.563 | 102 | 14.71 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
-| fast | 22.2 | 2.646 | 2 | -1.917 | 0 | 5.252 | 12.27 | 4.198 | 142.2 | 15.09 | 0 | yes | none |
-| fast | 22.2 | 2.646 | 4 | 0.1735 | 0 | 4.911 | 13.19 | 4.755 | 128.2 | 15.07 | 0 | yes | none |
-| fast | 22.2 | 2.646 | 7 | 3.32 | 0 | 4.939 | 16.33 | 4.744 | 129.2 | 15.07 | 0 | yes | none |
-| fast | 22.2 | 2.646 | 10 | 6.473 | 0 | 4.895 | 19.49 | 4.739 | 127.7 | 15.08 | 0 | yes | none |
-| fast | 22.2 | 2.646 | 13 | 9.625 | 0 | 4.854 | 22.64 | 4.734 | 126.3 | 15.07 | 0 | yes | none |
-| fast | 27 | 3.91 | 2 | -1.915 | 3 | 4.585 | 12.48 | 3.559 | 162.6 | 17.21 | 0 | yes | none |
-| fast | 27 | 3.91 | 4 | 0.175 | 2 | 4.458 | 13.72 | 3.74 | 156.1 | 16.5 | 0 | yes | none |
-| fast | 27 | 3.91 | 7 | 3.322 | 2 | 4.472 | 16.87 | 3.733 | 157 | 16.5 | 0 | yes | none |
-| fast | 27 | 3.91 | 10 | 6.475 | 2 | 4.423 | 20.03 | 3.727 | 154.9 | 16.5 | 0 | yes | none |
-| fast | 27 | 3.91 | 13 | 9.626 | 2 | 4.378 | 23.18 | 3.725 | 152.9 | 17.03 | 0 | yes | none |
-| fast | 28.71 | 4.42 | 2 | -1.913 | 5 | 4.178 | 12.45 | 3.531 | 162.3 | 18.62 | 0 | yes | none |
-| fast | 28.71 | 4.42 | 4 | 0.1767 | 4 | 4.026 | 13.75 | 3.704 | 156 | 17.91 | 0 | yes | none |
-| fast | 28.71 | 4.42 | 7 | 3.324 | 4 | 4.042 | 16.9 | 3.698 | 156.8 | 17.92 | 0 | yes | none |
-| fast | 28.71 | 4.42 | 10 | 6.477 | 4 | 4 | 20.05 | 3.693 | 155 | 17.92 | 0 | yes | none |
-| fast | 28.71 | 4.42 | 13 | 9.628 | 4 | 3.949 | 23.21 | 3.691 | 153.2 | 17.92 | 0 | yes | none |
+| tt | 12.75 | 0.9989 | 2 | -1.93 | 0 | 6.74 | 11.76 | 8.823 | 91.86 | 11.08 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| tt | 12.75 | 0.9989 | 4 | 0.1851 | 0 | 6.739 | 12.4 | 9.082 | 91.83 | 9.105 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| tt | 12.75 | 0.9989 | 7 | 3.358 | 0 | 6.739 | 15.57 | 9.082 | 91.83 | 9.767 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| tt | 12.75 | 0.9989 | 10 | 6.531 | 0 | 6.74 | 18.75 | 9.083 | 91.83 | 9.786 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| tt | 12.75 | 0.9989 | 13 | 9.7 | 0 | 6.74 | 21.92 | 9.083 | 91.83 | 9.765 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| tt | 18.09 | 1.997 | 2 | -1.93 | 0 | 5.767 | 12.32 | 5.576 | 103.2 | 13.72 | 0 | no | safe_gate_stress at 9 V |
+| tt | 18.09 | 1.997 | 4 | 0.1851 | 0 | 5.558 | 13.19 | 6.128 | 97.1 | 13.55 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| tt | 18.09 | 1.997 | 7 | 3.358 | 0 | 5.562 | 16.36 | 6.13 | 97.09 | 13.59 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| tt | 18.09 | 1.997 | 10 | 6.531 | 0 | 5.556 | 19.53 | 6.131 | 97.08 | 13.6 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| tt | 18.09 | 1.997 | 13 | 9.7 | 0 | 5.557 | 22.7 | 6.131 | 97.07 | 13.48 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| tt | 22.2 | 2.998 | 2 | -1.93 | 0 | 5.524 | 12.92 | 3.949 | 132.7 | 13.9 | 0 | yes | none |
+| tt | 22.2 | 2.998 | 4 | 0.1852 | 0 | 5.267 | 13.98 | 4.316 | 122.9 | 13.78 | 0 | yes | none |
+| tt | 22.2 | 2.998 | 7 | 3.358 | 0 | 5.259 | 17.15 | 4.317 | 122.9 | 13.76 | 0 | yes | none |
+| tt | 22.2 | 2.998 | 10 | 6.531 | 0 | 5.259 | 20.32 | 4.317 | 122.9 | 13.79 | 0 | yes | none |
+| tt | 22.2 | 2.998 | 13 | 9.7 | 0 | 5.258 | 23.49 | 4.318 | 122.8 | 13.79 | 0 | yes | none |
+| tt | 27 | 4.425 | 2 | -1.927 | 4 | 4.608 | 13.13 | 3.494 | 147.9 | 16.56 | 0 | yes | none |
+| tt | 27 | 4.425 | 4 | 0.1868 | 2 | 4.736 | 14.7 | 3.389 | 152.9 | 15.27 | 0 | yes | none |
+| tt | 27 | 4.425 | 7 | 3.36 | 2 | 4.73 | 17.87 | 3.39 | 152.9 | 15.08 | 0 | yes | none |
+| tt | 27 | 4.425 | 10 | 6.533 | 2 | 4.732 | 21.05 | 3.391 | 152.8 | 15.19 | 0 | yes | none |
+| tt | 27 | 4.425 | 13 | 9.702 | 2 | 4.732 | 24.22 | 3.391 | 152.8 | 15.21 | 0 | yes | none |
+| tt | 28.71 | 5 | 2 | -1.926 | 6 | 4.158 | 13.13 | 3.441 | 150 | 17.88 | 0 | yes | none |
+| tt | 28.71 | 5 | 4 | 0.1893 | 5 | 4.07 | 14.59 | 3.512 | 146.9 | 17.29 | 0 | yes | none |
+| tt | 28.71 | 5 | 7 | 3.362 | 5 | 4.067 | 17.76 | 3.514 | 146.8 | 17.19 | 0 | yes | none |
+| tt | 28.71 | 5 | 10 | 6.536 | 5 | 4.068 | 20.94 | 3.514 | 146.8 | 17.1 | 0 | yes | none |
+| tt | 28.71 | 5 | 13 | 9.704 | 5 | 4.072 | 24.1 | 3.514 | 146.8 | 17.26 | 0 | yes | none |
+| slow | 12.75 | 1.13 | 2 | -2.116 | 0 | 7.483 | 13.18 | 8.549 | 88.28 | 11.87 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| slow | 12.75 | 1.13 | 4 | 0.1952 | 0 | 7.474 | 13.92 | 8.97 | 88.26 | 10.13 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| slow | 12.75 | 1.13 | 7 | 3.645 | 0 | 7.474 | 17.37 | 8.971 | 88.26 | 8.35 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| slow | 12.75 | 1.13 | 10 | 7.087 | 0 | 7.473 | 20.81 | 8.971 | 88.26 | 9.722 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| slow | 12.75 | 1.13 | 13 | 10.52 | 0 | 7.474 | 24.24 | 8.971 | 88.26 | 11.39 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| slow | 18.09 | 2.25 | 2 | -2.116 | 0 | 6.46 | 14.09 | 5.198 | 104 | 13.36 | 0 | yes | none |
+| slow | 18.09 | 2.25 | 4 | 0.1952 | 0 | 6.272 | 15.09 | 5.6 | 98.99 | 13.34 | 0 | no | safe_gate_stress at 9 V |
+| slow | 18.09 | 2.25 | 7 | 3.645 | 0 | 6.271 | 18.54 | 5.601 | 98.98 | 13.34 | 0 | no | safe_gate_stress at 9 V |
+| slow | 18.09 | 2.25 | 10 | 7.087 | 0 | 6.272 | 21.98 | 5.601 | 98.97 | 13.34 | 0 | no | safe_gate_stress at 9 V |
+| slow | 18.09 | 2.25 | 13 | 10.52 | 0 | 6.271 | 25.42 | 5.602 | 98.97 | 13.34 | 0 | no | safe_gate_stress at 9 V |
+| slow | 22.2 | 3.372 | 2 | -2.116 | 0 | 6.248 | 15.06 | 3.69 | 138.7 | 13.39 | 0 | yes | none |
+| slow | 22.2 | 3.372 | 4 | 0.1951 | 0 | 6.041 | 16.27 | 3.922 | 130.4 | 13.39 | 0 | yes | none |
+| slow | 22.2 | 3.372 | 7 | 3.646 | 0 | 6.035 | 19.72 | 3.923 | 130.4 | 13.35 | 0 | yes | none |
+| slow | 22.2 | 3.372 | 10 | 7.087 | 0 | 6.035 | 23.16 | 3.923 | 130.4 | 13.39 | 0 | yes | none |
+| slow | 22.2 | 3.372 | 13 | 10.52 | 0 | 6.032 | 26.59 | 3.923 | 130.4 | 13.4 | 0 | yes | none |
+| slow | 27 | 4.968 | 2 | -2.112 | 5 | 4.966 | 15.24 | 3.414 | 150.7 | 16.76 | 0 | yes | none |
+| slow | 27 | 4.968 | 4 | 0.1973 | 3 | 5.18 | 17.09 | 3.267 | 159.4 | 15.41 | 0 | yes | none |
+| slow | 27 | 4.968 | 7 | 3.648 | 3 | 5.173 | 20.54 | 3.268 | 159.3 | 15.41 | 0 | yes | none |
+| slow | 27 | 4.968 | 10 | 7.089 | 3 | 5.163 | 23.98 | 3.268 | 159.3 | 15.44 | 0 | yes | none |
+| slow | 27 | 4.968 | 13 | 10.52 | 3 | 5.171 | 27.42 | 3.269 | 159.3 | 15.43 | 0 | yes | none |
+| slow | 28.71 | 5.611 | 2 | -2.111 | 7 | 4.422 | 15.28 | 3.346 | 154.3 | 18.11 | 0 | yes | none |
+| slow | 28.71 | 5.611 | 4 | 0.1996 | 6 | 4.405 | 16.97 | 3.358 | 153.9 | 17.44 | 0 | yes | none |
+| slow | 28.71 | 5.611 | 7 | 3.65 | 6 | 4.403 | 20.41 | 3.358 | 153.9 | 17.32 | 0 | yes | none |
+| slow | 28.71 | 5.611 | 10 | 7.092 | 6 | 4.407 | 23.86 | 3.359 | 153.8 | 17.44 | 0 | yes | none |
+| slow | 28.71 | 5.61 | 13 | 10.52 | 6 | 4.402 | 27.29 | 3.359 | 153.8 | 17.45 | 0 | yes | none |
+| fast | 12.75 | 0.876 | 2 | -1.917 | 0 | 6.25 | 11.38 | 8.917 | 98.55 | 11.21 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| fast | 12.75 | 0.876 | 4 | 0.1734 | 0 | 6.198 | 11.98 | 9.129 | 98.52 | 9.39 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| fast | 12.75 | 0.876 | 7 | 3.32 | 0 | 6.199 | 15.12 | 9.129 | 98.52 | 9.39 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| fast | 12.75 | 0.876 | 10 | 6.473 | 0 | 6.197 | 18.28 | 9.129 | 98.52 | 9.389 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| fast | 12.75 | 0.876 | 13 | 9.625 | 0 | 6.198 | 21.43 | 9.129 | 98.52 | 9.427 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| fast | 18.09 | 1.759 | 2 | -1.917 | 0 | 5.373 | 11.76 | 5.84 | 107.3 | 13.42 | 0 | no | safe_gate_stress at 9 V |
+| fast | 18.09 | 1.759 | 4 | 0.1734 | 0 | 5.077 | 12.57 | 6.646 | 100.9 | 13.23 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| fast | 18.09 | 1.759 | 7 | 3.32 | 0 | 5.077 | 15.71 | 6.647 | 100.9 | 13.28 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| fast | 18.09 | 1.759 | 10 | 6.473 | 0 | 5.078 | 18.87 | 6.648 | 100.9 | 13.26 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| fast | 18.09 | 1.759 | 13 | 9.625 | 0 | 5.077 | 22.02 | 6.649 | 100.9 | 13.26 | 0 | no | safe_gate_stress at 6 V; safe_gate_stress at 9 V |
+| fast | 22.2 | 2.646 | 2 | -1.917 | 0 | 5.226 | 12.17 | 4.212 | 135.1 | 13.8 | 0 | yes | none |
+| fast | 22.2 | 2.646 | 4 | 0.1734 | 0 | 4.846 | 13.16 | 4.758 | 122.5 | 13.9 | 0 | yes | none |
+| fast | 22.2 | 2.646 | 7 | 3.32 | 0 | 4.851 | 16.3 | 4.76 | 122.4 | 13.91 | 0 | yes | none |
+| fast | 22.2 | 2.646 | 10 | 6.473 | 0 | 4.845 | 19.46 | 4.761 | 122.4 | 13.91 | 0 | yes | none |
+| fast | 22.2 | 2.646 | 13 | 9.625 | 0 | 4.844 | 22.61 | 4.762 | 122.4 | 13.91 | 0 | yes | none |
+| fast | 27 | 3.91 | 2 | -1.915 | 3 | 4.518 | 12.39 | 3.554 | 154.7 | 16.02 | 0 | yes | none |
+| fast | 27 | 3.91 | 4 | 0.1742 | 1 | 4.553 | 13.84 | 3.516 | 156.2 | 14.64 | 0 | yes | none |
+| fast | 27 | 3.91 | 7 | 3.321 | 1 | 4.552 | 16.99 | 3.517 | 156.2 | 14.64 | 0 | yes | none |
+| fast | 27 | 3.91 | 10 | 6.474 | 1 | 4.55 | 20.14 | 3.518 | 156.2 | 14.64 | 0 | yes | none |
+| fast | 27 | 3.91 | 13 | 9.626 | 1 | 4.548 | 23.29 | 3.518 | 156.1 | 14.64 | 0 | yes | none |
+| fast | 28.71 | 4.42 | 2 | -1.913 | 5 | 4.067 | 12.37 | 3.523 | 155.4 | 17.41 | 0 | yes | none |
+| fast | 28.71 | 4.42 | 4 | 0.1758 | 3 | 4.099 | 13.86 | 3.497 | 156.5 | 16.02 | 0 | yes | none |
+| fast | 28.71 | 4.42 | 7 | 3.323 | 3 | 4.098 | 17 | 3.498 | 156.4 | 16.02 | 0 | yes | none |
+| fast | 28.71 | 4.42 | 10 | 6.476 | 3 | 4.094 | 20.16 | 3.499 | 156.4 | 16.03 | 0 | yes | none |
+| fast | 28.71 | 4.42 | 13 | 9.628 | 3 | 4.094 | 23.31 | 3.499 | 156.4 | 16.03 | 0 | yes | none |
