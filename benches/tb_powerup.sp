@@ -56,7 +56,8 @@ foreach order 012 021 102 120 201 210
     alterparam tvpp = $&t_vpp
     alterparam inhigh = $level
     reset
-    * The step is held to 20 ns because with longer steps the trapezoidal rule let the meter's trip latch fall back during a slow VDD ramp, which doubled VGN2 in the simulation only.
+    * Gear integration and a 20 ns step limit, set after each reset, because the trapezoidal rule let the meter's trip latch ring and fall back during a slow VDD ramp, which doubled VGN2 in the simulation only.
+    option method=gear
     tran 100n 120u 0 20n
     let stress = v(vpp)-v(xdut.gp6)
     let conducting = stress gt 0.4

@@ -183,12 +183,12 @@ Review of the plan's changes after the first cut
      - Leg nodes that refill from gp6, or are precharged, move gp6 with VPP
      - tb_gp6_step over VPP
      - serious
-     - No precharge. The line that drives each limiter falls with VGN2, so no leg node refills from gp6 after the pulse. gp6 still moves by about 0.27 V from VPP 6 to 9 V at tt, through impact ionisation in the leg cascodes above about 6 V of drain-source voltage (design notes). The matched hold reference grew with the units to fifteen.
+     - No precharge. The line that drives each limiter falls with VGN2, so no leg node refills from gp6 after the pulse. gp6 still moves by up to 0.31 V from VPP 6 to 9 V at tt (`make gp6-step`, schematic), through impact ionisation in the leg cascodes above about 6 V of drain-source voltage (design notes). The matched hold reference grew with the units to fifteen.
    * - 24
      - A replica meter still leaves VPP and temperature terms
      - tb_gp6_step over 0 to 70 C and VDDL 4.5 to 5.5 V
      - serious
-     - Limiters on a VDD line, 3 um by 2 um under a 3 um by 1 um cascode. The trip sits near 1.7 V and leans on the nmos, so the meter swing is VDDL less an nmos-led threshold: its temperature coefficient is slightly positive, raising the gate drive when hot, and it scales with VDDL. No trip built from thresholds alone both ignores VDDL and raises the drive when hot, since every threshold of these devices falls when hot. The gp6 step moves by less than 0.01 V over 0 to 70 C at tt, and by about 0.6 V over VDDL 4.5 to 5.5 V.
+     - Limiters on a VDD line, 3 um by 2 um under a 3 um by 1 um cascode. The trip sits near 1.7 V and leans on the nmos, so the meter swing is VDDL less an nmos-led threshold: its temperature coefficient is slightly positive, raising the gate drive when hot, and it scales with VDDL. No trip built from thresholds alone both ignores VDDL and raises the drive when hot, since every threshold of these devices falls when hot. In `make gp6-step` (schematic, code 3) the gp6 step moves by at most 0.07 V over 0 to 70 C and by up to 0.60 V over VDDL 4.5 to 5.5 V at any of five processes, 0.78 V in all against the 0.3 V aimed at, which stays open in signoff/pending.
    * - 25
      - Nothing can pull gp4 up at the end of the rising VGN1
      - m5_charge_pc, bbm_rise row

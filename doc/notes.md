@@ -80,7 +80,7 @@ The meter latch pulled the meter to VSS after the trip, so the replica cascode's
 
 ## Power-up stress that came from the time step
 
-With IN high and VDD the last supply to ramp, tb_powerup gave 5.9 to 9.0 V of VPP minus Vgp6 at tt and fast, but not on every rerun of the same deck. The first edge comes at VDD of about 0.9 V, and in those runs the trip latch set and fell back within a nanosecond, the meter was restored, and VGN2 ran on for a second full meter ramp. The same case with a 10 or 20 ns step limit, with reltol 1e-5 or with Gear integration stays at 3.2 to 3.4 V, so the fall-back is trapezoidal ringing at steps of up to 2.4 us. The power-up deck holds its step to 20 ns.
+With IN high and VDD the last supply to ramp, tb_powerup gave 5.9 to 9.0 V of VPP minus Vgp6 at tt and fast, but not on every rerun of the same deck. The first edge comes at VDD of about 0.9 V, and in those runs the trip latch set and fell back within a nanosecond, the meter was restored, and VGN2 ran on for a second full meter ramp. The same case with a 5 ns step limit, with reltol 1e-5 or with Gear integration stays at 3.2 to 3.4 V, so the fall-back is trapezoidal ringing. A 20 ns step limit alone still let it happen at the fast corner and VPP 6 V (6.03 V). The power-up deck uses Gear integration with a 20 ns step limit, and gives 3.2 to 3.6 V in every order.
 
 ## Trip that chattered after the latch set
 
