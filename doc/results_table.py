@@ -1,4 +1,5 @@
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -9,6 +10,9 @@ CONFIGURATIONS = [
     ("weylift_crossings", ["slow_hot", "slow_cold_high", "fast_cold", "fast_hot_low", "slow_passives_low", "fast_passives_high", "sf", "fs"]),
     ("weylift_core", ["tt", "slow", "fast"]),
 ]
+
+
+EXTRACTED = re.compile(r"^\* (\S+), extracted by ")
 
 
 class TableError(Exception):
@@ -60,6 +64,35 @@ def netlist(kinds):
     return " and ".join(sorted(kinds))
 
 
+def extracted_cells(folder):
+    # signoff labels every row of a models configuration as schematic, so the cells that a run took from an extracted
+    # layout are read from the headers of the netlists that the runs simulated
+    found = set()
+    for netlist_file in sorted(Path(folder).glob("*/cells.spice")):
+        try:
+            with open(netlist_file) as handle:
+                for line in handle:
+                    if not line.startswith("*"):
+                        break
+                    match = EXTRACTED.match(line)
+                    if match:
+                        found.add(match.group(1))
+        except OSError as error:
+            raise TableError(f"cannot read {netlist_file} ({error.strerror})") from None
+    return found
+
+
+def run_kinds(spec_folder, rows, kinds):
+    result = {}
+    for row in rows:
+        labelled = {"extracted" if kind == "layout" else kind for kind in kinds.get(row["name"], set())}
+        bench = row.get("figure", "").split(".")[0]
+        if "schematic" in labelled and bench and extracted_cells(Path(spec_folder) / bench):
+            labelled = (labelled - {"schematic"}) | {"extracted"}
+        result[row["name"]] = labelled
+    return result
+
+
 def rows_of(name):
     configuration = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
     limits = tomllib.loads((ROOT / configuration["include"]).read_text())
@@ -102,8 +135,10 @@ def main():
     output = []
     try:
         for name, corners in CONFIGURATIONS:
-            values, kinds = read_values(ROOT / "build" / "signoff" / name / "spec" / "values.csv")
-            output += [f"### {name}", ""] + table(rows_of(name), values, kinds, corners) + [""]
+            spec = ROOT / "build" / "signoff" / name / "spec"
+            values, kinds = read_values(spec / "values.csv")
+            rows = rows_of(name)
+            output += [f"### {name}", ""] + table(rows, values, run_kinds(spec, rows, kinds), corners) + [""]
     except TableError as error:
         print(f"results_table.py: {error}", file=sys.stderr)
         return 1

@@ -61,3 +61,23 @@ def test_table_line_known_answer():
 def test_a_garbled_or_missing_file_fails(name):
     with pytest.raises(table.TableError):
         table.read_values(CASES / name)
+
+
+def test_extracted_cells_are_read_from_the_run_netlists():
+    assert table.extracted_cells(CASES / "spec" / "trimmed_part") == {"weylift_levelup", "weylift_outpair"}
+
+
+def test_a_header_line_after_the_netlist_starts_is_not_read():
+    assert table.extracted_cells(CASES / "spec" / "tb_static") == set()
+
+
+def test_a_row_on_extracted_runs_is_labelled_extracted():
+    rows = [
+        {"name": "drop", "figure": "trimmed_part.drop_mv"},
+        {"name": "static", "figure": "tb_static.ivpp_low_na"},
+        {"name": "core", "figure": "tb_levelup.edges_ok"},
+        {"name": "absent", "figure": "tb_none.x"},
+    ]
+    kinds = {"drop": {"schematic"}, "static": {"schematic"}, "core": {"layout"}, "absent": {"schematic"}}
+    found = table.run_kinds(CASES / "spec", rows, kinds)
+    assert found == {"drop": {"extracted"}, "static": {"schematic"}, "core": {"extracted"}, "absent": {"schematic"}}
