@@ -120,22 +120,22 @@ Review of the first transistor cut
      - The charge meter does not track the legs
      - tb_gp6_step and make gp6-step (doc/gp6_step.md), the crossing configuration's drop and stress rows
      - serious
-     - The meter is a replica leg unit in the level-up stage beside the legs, on its own line with the same edges, discharging a MIM capacitor from VDDL to an nmos-led trip. Every limiter's gate is a pulsed line at VDD, so legs and replica stay saturated down to gp6 of about 1.2 V. The drop and stress rows are met at every crossing, with 183 mV and 4.05 V at worst (schematic, `signoff sim signoff/weylift_crossings.toml trimmed_part`). The movement of the gp6 step over supply and temperature is larger than the 0.3 V aimed at, mostly through VDDL (doc/gp6_step.md).
+     - The meter is a replica leg unit in the level-up stage beside the legs, on its own line with the same edges, discharging a MIM capacitor from VDDL to an nmos-led trip. Every limiter's gate is a pulsed line at VDD, so legs and replica stay saturated down to gp6 of about 1.2 V. The drop and stress rows are met at every crossing, with 194.2 mV (slow_hot) and 3.87 V (slow_cold_high) at worst on the extracted core (`signoff run signoff/weylift_crossings.toml`). The movement of the gp6 step over supply and temperature is larger than the 0.3 V aimed at, mostly through VDDL (doc/gp6_step.md).
    * - 14
      - M5 still conducts when VGN2 starts, and the falling edge rests on its decaying gate
      - bbm_fall and bbm_rise rows, m5_charge_pc
      - serious
-     - The kick lifts gp4 at the end of the rising VGN1, the gap to VGN2 is 3.3 ns at its shortest corner (tb_oneshot), and the falling VGN1 lasts until gp6 is within 0.1 V of VPP. bbm_fall is at least 4.4 ns and bbm_rise at least 17 ns at the sign-off corners.
+     - The kick lifts gp4 at the end of the rising VGN1, the gap to VGN2 is 3.3 ns at its shortest corner (tb_oneshot), and the falling VGN1 lasts until gp6 is within 0.1 V of VPP. bbm_fall is at least 3.83 ns and bbm_rise at least 17.2 ns at the sign-off corners on the extracted core.
    * - 15
      - The full eight-code trim sweep exceeds the gate rating on fast parts
      - table_stress and table_stress_mismatch rows
      - serious
-     - Code 0 sits at about 2.8 V and each code adds about 0.175 V. The whole table stays at or below 4.25 V with mismatch at every corner, and every corner and sample finds a passing code.
+     - Code 0 sits at about 2.8 V and each code adds about 0.175 V. The whole table stays at or below 4.23 V with mismatch at every corner on the extracted core, and every corner and sample finds a passing code.
    * - 16
      - The vgs_off window starts late
      - vgs_off row
      - serious
-     - trimmed_part opens the window where GN3 crosses 0.5 V rising. The output PMOS gate drive while OUT is low is at most 0.03 V at every corner and crossing.
+     - trimmed_part opens the window where GN3 crosses 0.5 V rising. The output PMOS gate drive while OUT is low is at most 0.025 V at the sign-off corners and 0.056 V at the crossings, on the extracted core.
    * - 17
      - Glitch and long-hold benches run at a code no part gets
      - tb_glitch, tb_long_hold
@@ -193,4 +193,4 @@ Review of the plan's changes after the first cut
      - Nothing can pull gp4 up at the end of the rising VGN1
      - m5_charge_pc, bbm_rise row
      - serious
-     - An 11 um MIM kick capacitor, about 260 fF, on gp4 from KICK, which falls at the start of either VGN1 pulse and rises fast at the end of the rising one. gp4 carries about 220 fF, more than the 75 fF estimated, so the capacitor is larger than 150 fF. M5 passes at most 0.002 pC during VGN2 on the schematic.
+     - An 11 um MIM kick capacitor, about 260 fF, on gp4 from KICK, which falls at the start of either VGN1 pulse and rises fast at the end of the rising one. gp4 carries about 220 fF, more than the 75 fF estimated, so the capacitor is larger than 150 fF. M5 passes at most 0.002 pC during VGN2 on the extracted core (trimmed_part's m5_charge_pc).

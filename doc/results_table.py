@@ -87,8 +87,8 @@ def run_kinds(spec_folder, rows, kinds):
     for row in rows:
         labelled = {"extracted" if kind == "layout" else kind for kind in kinds.get(row["name"], set())}
         bench = row.get("figure", "").split(".")[0]
-        if "schematic" in labelled and bench and extracted_cells(Path(spec_folder) / bench):
-            labelled = (labelled - {"schematic"}) | {"extracted"}
+        if labelled and bench and extracted_cells(Path(spec_folder) / bench):
+            labelled = {"extracted"}
         result[row["name"]] = labelled
     return result
 

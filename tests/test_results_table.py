@@ -77,7 +77,16 @@ def test_a_row_on_extracted_runs_is_labelled_extracted():
         {"name": "static", "figure": "tb_static.ivpp_low_na"},
         {"name": "core", "figure": "tb_levelup.edges_ok"},
         {"name": "absent", "figure": "tb_none.x"},
+        {"name": "narrowed", "figure": "trimmed_part.leak_na"},
+        {"name": "unmeasured", "figure": "trimmed_part.delay_error_pct"},
     ]
-    kinds = {"drop": {"schematic"}, "static": {"schematic"}, "core": {"layout"}, "absent": {"schematic"}}
+    kinds = {"drop": {"schematic"}, "static": {"schematic"}, "core": {"layout"}, "absent": {"schematic"}, "narrowed": {"configured"}}
     found = table.run_kinds(CASES / "spec", rows, kinds)
-    assert found == {"drop": {"extracted"}, "static": {"schematic"}, "core": {"extracted"}, "absent": {"schematic"}}
+    assert found == {
+        "drop": {"extracted"},
+        "static": {"schematic"},
+        "core": {"extracted"},
+        "absent": {"schematic"},
+        "narrowed": {"extracted"},
+        "unmeasured": set(),
+    }
