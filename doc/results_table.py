@@ -5,11 +5,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIGURATIONS = [
-    ("weylift", ["tt", "slow", "fast"]),
-    ("weylift_crossings", ["slow_hot", "slow_cold_high", "fast_cold", "fast_hot_low", "slow_passives_low", "fast_passives_high", "sf", "fs"]),
-    ("weylift_core", ["tt", "slow", "fast"]),
-]
+CONFIGURATIONS = ["weylift", "weylift_crossings", "weylift_core"]
 
 
 EXTRACTED = re.compile(r"^\* (\S+), extracted by ")
@@ -83,20 +79,24 @@ def extracted_cells(folder):
 
 
 def run_kinds(spec_folder, rows, kinds):
-    result = {}
+    result, extracted = {}, {}
     for row in rows:
         labelled = {"extracted" if kind == "layout" else kind for kind in kinds.get(row["name"], set())}
         bench = row.get("figure", "").split(".")[0]
-        if labelled and bench and extracted_cells(Path(spec_folder) / bench):
+        if bench and bench not in extracted:
+            extracted[bench] = extracted_cells(Path(spec_folder) / bench)
+        if labelled and bench and extracted[bench]:
             labelled = {"extracted"}
         result[row["name"]] = labelled
     return result
 
 
 def rows_of(name):
+    # the rows, and the corners in the order that the locked limits give them
     configuration = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
     limits = tomllib.loads((ROOT / configuration["include"]).read_text())
-    return limits.get("spec", []) + configuration.get("spec", [])
+    rows = limits.get("spec", []) + configuration.get("spec", [])
+    return rows, [corner["name"] for corner in limits.get("corner", [])]
 
 
 def read_values(path):
@@ -134,10 +134,10 @@ def table(rows, values, kinds, corners):
 def main():
     output = []
     try:
-        for name, corners in CONFIGURATIONS:
+        for name in CONFIGURATIONS:
             spec = ROOT / "build" / "signoff" / name / "spec"
             values, kinds = read_values(spec / "values.csv")
-            rows = rows_of(name)
+            rows, corners = rows_of(name)
             output += [f"### {name}", ""] + table(rows, values, run_kinds(spec, rows, kinds), corners) + [""]
     except TableError as error:
         print(f"results_table.py: {error}", file=sys.stderr)
