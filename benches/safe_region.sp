@@ -42,7 +42,8 @@ vvpp vpp 0 pwl(0 0 10u {vpp})
 
 * input through the kit buffer
 * The tester's slot comes first, high from 20 to 30.6 us, then cycles at 40, 50 and 60 us and the hold from 70 us.
-xbuffer input 0 0 vdd vdd in sky130_fd_sc_hd__buf_2
+vvdd_buffer vdd_buffer 0 pwl(0 0 10u {vdd})
+xbuffer input 0 0 vdd_buffer vdd_buffer in sky130_fd_sc_hd__buf_2
 vinput input 0 pwl(0 0
 + 20u 0 20.001u {vdd} 30.6u {vdd} 30.601u 0
 + 40u 0 40.001u {vdd} 45u {vdd} 45.001u 0
@@ -80,7 +81,7 @@ xc1_probe_c c1_probe 0 sky130_fd_pr__cap_mim_m3_1 w={c1_side} l={c1_side}
 vc1_probe c1_probe 0 pwl(0 0 10u 1)
 
 .save v(in) v(out) v(vpp) v(vddl) v(xdut.gp6) v(xdut.xlevelup.gp4) v(xdut.vgn1) v(xdut.vgn2) v(xdut.gn3)
-.save i(vvpp) i(vm5_sense) i(vc1_probe)
+.save i(vvdd) i(vvddl) i(vvpp) i(vm5_sense) i(vc1_probe)
 
 .control
 set wr_singlescale

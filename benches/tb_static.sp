@@ -1,4 +1,4 @@
-static VPP current of each block, IN low then high, at codes 0 and 7
+static supply currents, VPP's block by block, IN low then high, at codes 0 and 7
 .param code=0
 
 * top level, block by block
@@ -29,18 +29,24 @@ vvddl vddl 0 pwl(0 0 10u {vddl})
 vvpp_levelup vpp_levelup 0 pwl(0 0 10u {vpp})
 vvpp_outpair vpp_outpair 0 pwl(0 0 10u {vpp})
 
-xbuffer input 0 0 vdd vdd in sky130_fd_sc_hd__buf_2
+* the input buffer has a VDD source of its own, so vvdd feeds the part alone
+vvdd_buffer vdd_buffer 0 pwl(0 0 10u {vdd})
+xbuffer input 0 0 vdd_buffer vdd_buffer in sky130_fd_sc_hd__buf_2
 vinput input 0 pwl(0 0 300u 0 300.001u {vdd})
 vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim2 trim2 0 {vdd*floor(code/4)}
 rload out load 2k
 cload load 0 20p
-.save i(vvpp_levelup) i(vvpp_outpair) v(out) v(gp6)
+.save i(vvpp_levelup) i(vvpp_outpair) i(vvdd) i(vvddl) v(out) v(gp6)
 
 .control
 let worst_low = 0
 let worst_high = 0
+let worst_vdd_low = -1e12
+let worst_vdd_high = -1e12
+let worst_vddl_low = -1e12
+let worst_vddl_high = -1e12
 foreach c 0 7
   alterparam code = $c
   reset
@@ -48,26 +54,52 @@ foreach c 0 7
   let levelup = -i(vvpp_levelup)*1e9
   let outpair = -i(vvpp_outpair)*1e9
   let ivpp = levelup + outpair
+  let ivdd = -i(vvdd)*1e9
+  let ivddl = -i(vvddl)*1e9
   meas tran low avg ivpp from=200u to=300u
   meas tran high avg ivpp from=500u to=600u
   meas tran levelup_low avg levelup from=200u to=300u
   meas tran levelup_high avg levelup from=500u to=600u
   meas tran outpair_low avg outpair from=200u to=300u
   meas tran outpair_high avg outpair from=500u to=600u
+  meas tran vdd_low avg ivdd from=200u to=300u
+  meas tran vdd_high avg ivdd from=500u to=600u
+  meas tran vddl_low avg ivddl from=200u to=300u
+  meas tran vddl_high avg ivddl from=500u to=600u
   echo "ivpp_low_code$c = $&low"
   echo "ivpp_high_code$c = $&high"
   echo "share_outpair_low_code$c = $&outpair_low"
   echo "share_levelup_low_code$c = $&levelup_low"
   echo "share_outpair_high_code$c = $&outpair_high"
   echo "share_levelup_high_code$c = $&levelup_high"
+  echo "ivdd_low_code$c = $&vdd_low"
+  echo "ivdd_high_code$c = $&vdd_high"
+  echo "ivddl_low_code$c = $&vddl_low"
+  echo "ivddl_high_code$c = $&vddl_high"
   if low > worst_low
     let worst_low = low
   end
   if high > worst_high
     let worst_high = high
   end
+  if vdd_low > worst_vdd_low
+    let worst_vdd_low = vdd_low
+  end
+  if vdd_high > worst_vdd_high
+    let worst_vdd_high = vdd_high
+  end
+  if vddl_low > worst_vddl_low
+    let worst_vddl_low = vddl_low
+  end
+  if vddl_high > worst_vddl_high
+    let worst_vddl_high = vddl_high
+  end
 end
 echo "ivpp_low_na = $&worst_low"
 echo "ivpp_high_na = $&worst_high"
+echo "ivdd_low_na = $&worst_vdd_low"
+echo "ivdd_high_na = $&worst_vdd_high"
+echo "ivddl_low_na = $&worst_vddl_low"
+echo "ivddl_high_na = $&worst_vddl_high"
 .endc
 .end

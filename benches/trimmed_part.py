@@ -25,6 +25,10 @@ CYCLE_RISES = [40 * US, 50 * US, 60 * US]
 HOLD_RISE = 70 * US
 MEASURE_STOP = 270 * US
 
+# output edge levels, as shares of VPP
+OUT_LOW = 0.1
+OUT_HIGH = 0.9
+
 # gate drive and break-before-make levels
 GN3_LEVEL = 0.5
 GP6_RETURNED = 0.4
@@ -42,6 +46,9 @@ PROBES = {
     "ivpp": "vvpp#branch",
     "m5_unit": "vm5_sense#branch",
 }
+
+# the input buffer has a VDD source of its own, so vvdd feeds the part alone
+SUPPLIES = {"vdd": "vvdd#branch", "vddl": "vvddl#branch", "vpp": "vvpp#branch"}
 
 
 def probes(raw):
@@ -112,6 +119,40 @@ def m5_charge(data):
     return worst
 
 
+def output_edges(data, vpp):
+    # 10 to 90 % of VPP at the pin, slowest of the measured cycles
+    time, out = data["time"], data["out"]
+    rising, falling = [], []
+    for rise in CYCLE_RISES[1:]:
+        fall = rise + PERIOD / 2
+        low = wf.crossing(time, out, OUT_LOW * vpp, "rise", rise, fall)
+        rising.append(wf.crossing(time, out, OUT_HIGH * vpp, "rise", low, fall) - low)
+        high = wf.crossing(time, out, OUT_HIGH * vpp, "fall", fall, rise + PERIOD)
+        falling.append(wf.crossing(time, out, OUT_LOW * vpp, "fall", high, rise + PERIOD) - high)
+    return max(rising), max(falling)
+
+
+def supply_charges(raw):
+    # charge drawn from each supply over the half period that follows each edge of the third cycle, from 0.5 us before it
+    time = raw.time
+    rise = CYCLE_RISES[2]
+    fall = rise + PERIOD / 2
+    windows = {"rise": (rise - 0.5 * US, fall - 0.5 * US), "fall": (fall - 0.5 * US, rise + PERIOD - 0.5 * US)}
+    figures = {}
+    for supply, vector in SUPPLIES.items():
+        current = raw[vector]
+        for edge, (start, stop) in windows.items():
+            figures[f"{supply}_{edge}_pc"] = -wf.step_integral(time, current, start, stop) / PC
+    return figures
+
+
+def integration_figures(raw, vpp):
+    out_rise, out_fall = output_edges(probes(raw), vpp)
+    figures = {"out_rise_ns": out_rise / NS, "out_fall_ns": out_fall / NS}
+    figures.update(supply_charges(raw))
+    return figures
+
+
 def measure(data, raw, transistors, vdd, vpp):
     time = data["time"]
     stress = difference(data["vpp"], data["gp6"])
@@ -124,7 +165,7 @@ def measure(data, raw, transistors, vdd, vpp):
 
     # charge over the third cycle
     start = CYCLE_RISES[2] - 0.5 * US
-    charge = -wf.integral(time, data["ivpp"], start, start + PERIOD)
+    charge = -wf.step_integral(time, data["ivpp"], start, start + PERIOD)
     figures["overhead_pct"] = 100 * (charge - CLOAD * vpp) / (CLOAD * vpp)
 
     figures["vgs_low_v"] = gate_drive_low(data, stress)
@@ -174,6 +215,7 @@ def main():
             return 1
         raw = wf.read_wrdata(run_dir / "measure_wave.txt")
         figures = part_figures(trim, transistors, raw, vdd, vpp)
+        figures.update(integration_figures(raw, vpp))
     except (SimulationError, MeasureError, devices.DeviceError, tester.TableError, ValueError) as error:
         print(f"trimmed_part: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,8 @@ vvpp vpp 0 pwl(0 0 10u {vpp})
 
 * input through the kit buffer
 * The tester's slot comes first, high from 20 to 30.6 us, then cycles at 40, 50 and 60 us and the hold from 70 us.
-xbuffer input 0 0 vdd vdd in sky130_fd_sc_hd__buf_2
+vvdd_buffer vdd_buffer 0 pwl(0 0 10u {vdd})
+xbuffer input 0 0 vdd_buffer vdd_buffer in sky130_fd_sc_hd__buf_2
 vinput input 0 pwl(0 0
 + 20u 0 20.001u {vdd} 30.6u {vdd} 30.601u 0
 + 40u 0 40.001u {vdd} 45u {vdd} 45.001u 0
@@ -42,7 +43,7 @@ vm5_sense m5_supply m5_source 0
 xm5_copy m5_drain m5_gate m5_source m5_supply sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .save v(in) v(out) v(vpp) v(vddl) v(xdut.gp6) v(xdut.xlevelup.gp4) v(xdut.vgn1) v(xdut.vgn2) v(xdut.gn3)
-.save i(vvpp) i(vm5_sense)
+.save i(vvdd) i(vvddl) i(vvpp) i(vm5_sense)
 
 .control
 set wr_singlescale

@@ -39,6 +39,12 @@ PART = {
     "m5_charge_pc": [1.0, 1.5, 0.8, 1.2],
     "gp4_depth_v": [3.3, 3.45, 3.2, 3.4],
     "peak_v": [4.0, 4.1, 4.05, 4.3],
+    "out_rise_ramp_ns": [4.0, 2.5, 3.0],
+    "out_fall_ramp_ns": [5.0, 3.5, 2.0],
+    "vdd_rise_pc": [5.0, 4.0, 0.9],
+    "vdd_fall_pc": [6.0, 7.0, 0.3],
+    "vddl_rise_pc": [3.0, 3.5, 2.0],
+    "vddl_fall_pc": [2.5, 2.7, 1.1],
 }
 
 KNOWN = {
@@ -55,6 +61,18 @@ KNOWN = {
     "device_vgs_max_v": 6.0,
     "device_vds_max_v": 9.0,
     "m5_vgs_max_v": 3.45,
+}
+
+# OUT ramps linearly, so 10 to 90 % takes 0.8 of the ramp; the charges are those of the third cycle
+INTEGRATION = {
+    "out_rise_ns": 2.4,
+    "out_fall_ns": 2.8,
+    "vdd_rise_pc": 0.9,
+    "vdd_fall_pc": 0.3,
+    "vddl_rise_pc": 2.0,
+    "vddl_fall_pc": 1.1,
+    "vpp_rise_pc": 207.0,
+    "vpp_fall_pc": 0.0,
 }
 
 
@@ -75,6 +93,8 @@ def signals(values):
         "gp4": [(0.0, VPP)],
         "m5_unit": [(0.0, 0.0)],
         "ivpp": [(0.0, 0.0)],
+        "ivdd": [(0.0, 0.0)],
+        "ivddl": [(0.0, 0.0)],
     }
 
     for k, rise in enumerate(RISES):
@@ -84,8 +104,9 @@ def signals(values):
         charge = 300.0 if hold else values["charge_pc"][k]
         # sixteen units of M5 pass the charge, each for 5 ns
         unit = values["m5_charge_pc"][k] * PC / (16 * 5 * NS)
+        ramp = 2.0 if hold else values["out_rise_ramp_ns"][k]
         points["in"] += [(rise, 0.0), (rise + 1 * NS, VDD)]
-        points["out"] += [(rise + (tpd - 0.5) * NS, 0.0), (rise + (tpd + 1.5) * NS, VPP)]
+        points["out"] += [(rise + (tpd + 0.5 - ramp / 2) * NS, 0.0), (rise + (tpd + 0.5 + ramp / 2) * NS, VPP)]
         points["gn3"] += [(rise + 3 * NS, VDDL), (rise + 4 * NS, 0.5), (rise + 5 * NS, 0.0)]
         points["vgn2"] += [(rise + t * NS, v) for t, v in ((20, 0), (21, 2.5), (22, 5), (34, 5), (35, 2.5), (36, 0))]
         points["gp4"] += [(rise + 5 * NS, VPP), (rise + 8 * NS, VPP - values["gp4_depth_v"][k]), (rise + 12 * NS, VPP - values["gp4_depth_v"][k]), (rise + 15 * NS, VPP)]
@@ -94,6 +115,9 @@ def signals(values):
         points["m5_unit"] += [(rise + t * NS, a) for t, a in ((25, 0), (26, unit), (30, unit), (31, 0))]
         current = -charge * PC / (101 * NS)
         points["ivpp"] += [(rise + t * NS, i) for t, i in ((100, 0), (101, current), (201, current), (202, 0))]
+        for supply in ("vdd", "vddl"):
+            current = -(9.0 if hold else values[f"{supply}_rise_pc"][k]) * PC / (101 * NS)
+            points[f"i{supply}"] += [(rise + t * NS, i) for t, i in ((100, 0), (101, current), (201, current), (202, 0))]
         level = 3.6 + 0.1 * k
         points["stress"] += [(left - 2 * NS, 0.05), (left, 1.0), (rise + 35 * NS, level), (rise + 40 * NS, values["peak_v"][k]), (rise + 60 * NS, level)]
 
@@ -102,8 +126,12 @@ def signals(values):
         fall = rise + bench.PERIOD / 2
         on = fall + values["gn3_on_ns"][k] * NS
         tpd = values["tpd_fall_ns"][k]
+        ramp = values["out_fall_ramp_ns"][k]
         points["in"] += [(fall, VDD), (fall + 1 * NS, 0.0)]
-        points["out"] += [(fall + (tpd - 0.5) * NS, VPP), (fall + (tpd + 1.5) * NS, 0.0)]
+        points["out"] += [(fall + (tpd + 0.5 - ramp / 2) * NS, VPP), (fall + (tpd + 0.5 + ramp / 2) * NS, 0.0)]
+        for supply in ("vdd", "vddl"):
+            current = -values[f"{supply}_fall_pc"][k] * PC / (101 * NS)
+            points[f"i{supply}"] += [(fall + t * NS, i) for t, i in ((100, 0), (101, current), (201, current), (202, 0))]
         points["gn3"] += [(on - 1 * NS, 0.0), (on, 0.5), (on + 1 * NS, VDDL)]
         # gp6 back within 0.4 V of VPP at 7 ns, and the feedthrough after GN3 but before OUT crosses half VPP
         points["stress"] += [(fall + 5 * NS, level), (fall + 7 * NS, 0.4), (fall + 8 * NS, 0.1), (on, 0.1)]
@@ -140,6 +168,8 @@ def synthetic(values, drop=()):
         "xdut.gn3": columns["gn3"],
         "vvpp#branch": columns["ivpp"],
         "vm5_sense#branch": columns["m5_unit"],
+        "vvdd#branch": columns["ivdd"],
+        "vvddl#branch": columns["ivddl"],
     }
     for name in drop:
         del vectors[name]
@@ -207,6 +237,55 @@ def test_device_maxima_cover_the_list_given():
     figures = measured(part(), PAIR[1:])
     assert figures["device_vgs_max_v"] == pytest.approx(VDDL)
     assert figures["device_vds_max_v"] == pytest.approx(VPP)
+
+
+# figures for integration
+
+
+def integration(values, drop=()):
+    return bench.integration_figures(synthetic(values, drop), VPP)
+
+
+def test_integration_known_answer():
+    figures = integration(part())
+    assert list(figures) == list(INTEGRATION)
+    for name, value in INTEGRATION.items():
+        assert figures[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+
+
+def test_slowest_output_edge_in_either_order():
+    figures = integration(part(out_rise_ramp_ns=[4.0, 3.0, 2.5], out_fall_ramp_ns=[5.0, 2.0, 3.5]))
+    assert figures["out_rise_ns"] == pytest.approx(2.4, rel=1e-6)
+    assert figures["out_fall_ns"] == pytest.approx(2.8, rel=1e-6)
+
+
+def test_output_edges_are_not_swapped():
+    figures = integration(part(out_rise_ramp_ns=[2.0, 1.0, 1.0], out_fall_ramp_ns=[2.0, 4.0, 4.0]))
+    assert (figures["out_rise_ns"], figures["out_fall_ns"]) == (pytest.approx(0.8, rel=1e-6), pytest.approx(3.2, rel=1e-6))
+
+
+def test_supply_charge_is_taken_per_edge_of_the_third_cycle():
+    figures = integration(part(vdd_rise_pc=[5.0, 4.0, 0.3], vdd_fall_pc=[6.0, 7.0, 0.9]))
+    assert (figures["vdd_rise_pc"], figures["vdd_fall_pc"]) == (pytest.approx(0.3, rel=1e-6), pytest.approx(0.9, rel=1e-6))
+
+
+def test_a_returned_charge_is_negative():
+    values = part(vddl_fall_pc=[2.5, 2.7, -0.4])
+    assert integration(values)["vddl_fall_pc"] == pytest.approx(-0.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["vvdd#branch", "vvddl#branch", "vvpp#branch"])
+def test_a_missing_supply_current_fails(name):
+    with pytest.raises(MeasureError):
+        integration(part(), drop=[name])
+
+
+def test_an_output_that_stops_short_of_90_percent_fails():
+    raw = synthetic(part())
+    out = raw["out"]
+    out[:] = [min(v, 0.85 * VPP) for v in out]
+    with pytest.raises(MeasureError):
+        bench.integration_figures(raw, VPP)
 
 
 # inputs that must fail
@@ -286,7 +365,8 @@ def test_bench_prints_every_figure(signoff, monkeypatch, capsys):
     monkeypatch.setattr(bench.production_trim, "session", fake_session(seen=seen))
     assert bench.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert list(printed) == list(KNOWN) + ["drop_pretrim_mv", "code", "sweep_stress_v", "table_stress_v"]
+    assert list(printed) == list(KNOWN) + ["drop_pretrim_mv", "code", "sweep_stress_v", "table_stress_v"] + list(INTEGRATION)
+    assert float(printed["vpp_rise_pc"]) == pytest.approx(207.0, rel=1e-5)
     assert float(printed["overhead_pct"]) == pytest.approx(15.0, rel=1e-5)
     assert (printed["code"], float(printed["drop_pretrim_mv"])) == ("1", pytest.approx(151.7))
     assert float(printed["sweep_stress_v"]) == pytest.approx(3.5)

@@ -78,3 +78,40 @@ def test_bad_files_fail(name):
 def test_missing_vector_fails():
     with pytest.raises(wf.MeasureError):
         ramps()["v(gp6)"]
+
+
+# whole-step integral
+
+
+def ringing():
+    # a current of 1 that rings by 5 from point to point, as ngspice's trapezoidal rule leaves it
+    time = [k * 1.0 for k in range(11)]
+    return time, [1.0 + 5.0 * (-1) ** k for k in range(11)]
+
+
+def test_step_integral_cancels_the_ringing():
+    time, values = ringing()
+    assert wf.step_integral(time, values, 0.4, 9.6) == pytest.approx(10.0, rel=1e-12)
+    assert wf.step_integral(time, values, 2.6, 5.4) == pytest.approx(2.0, rel=1e-12)
+
+
+def test_a_cut_step_would_keep_the_ringing():
+    time, values = ringing()
+    assert abs(wf.integral(time, values, 0.4, 9.6) - 10.0) > 1.0
+
+
+def test_step_integral_keeps_its_sign():
+    time, values = ringing()
+    assert wf.step_integral(time, [-v for v in values], 0.0, 4.0) == pytest.approx(-4.0, rel=1e-12)
+
+
+def test_nearest_point_in_either_direction():
+    time = [0.0, 1.0, 3.0, 4.0]
+    assert [wf.nearest_point(time, moment) for moment in (0.0, 0.4, 1.9, 2.1, 4.0)] == [0, 0, 1, 2, 3]
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 5.0), (2.0, 11.0), (3.2, 3.4)])
+def test_a_window_outside_the_run_or_within_one_step_fails(start, stop):
+    time, values = ringing()
+    with pytest.raises(wf.MeasureError):
+        wf.step_integral(time, values, start, stop)

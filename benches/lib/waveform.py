@@ -1,3 +1,4 @@
+import bisect
 import math
 
 
@@ -102,3 +103,21 @@ def integral(time, values, start, stop):
     points += [(time[k], values[k]) for k in inside if start < time[k] < stop]
     points.append((stop, value_at(time, values, stop)))
     return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+
+
+def nearest_point(time, moment):
+    if moment < time[0] or moment > time[-1]:
+        raise MeasureError(f"{moment:g} s lies outside the run")
+    k = bisect.bisect_left(time, moment)
+    if k == 0 or time[k] - moment < moment - time[k - 1]:
+        return k
+    return k - 1
+
+
+def step_integral(time, values, start, stop):
+    # ngspice's trapezoidal rule leaves a source current ringing from point to point about its true value, which
+    # cancels within each computed step but not in a step that the window cuts, so the window ends move to the nearest points
+    first, last = nearest_point(time, start), nearest_point(time, stop)
+    if last <= first:
+        raise MeasureError(f"no computed step between {start:g} and {stop:g} s")
+    return sum((time[k + 1] - time[k]) * (values[k] + values[k + 1]) / 2 for k in range(first, last))
