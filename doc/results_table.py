@@ -1,3 +1,4 @@
+import argparse
 import csv
 import re
 import sys
@@ -62,23 +63,43 @@ def netlist(kinds):
 
 def extracted_cells(folder):
     # signoff labels every row of a models configuration as schematic, so the cells that a run took from an extracted
-    # layout are read from the headers of the netlists that the runs simulated
+    # layout are read from the header that precedes each cell in the netlists that the runs simulated
     found = set()
     for netlist_file in sorted(Path(folder).glob("*/cells.spice")):
+        inside = False
         try:
             with open(netlist_file) as handle:
                 for line in handle:
-                    if not line.startswith("*"):
-                        break
-                    match = EXTRACTED.match(line)
-                    if match:
-                        found.add(match.group(1))
+                    word = line.split(maxsplit=1)[0].lower() if line.strip() else ""
+                    if word == ".subckt":
+                        inside = True
+                    elif word == ".ends":
+                        inside = False
+                    elif not inside:
+                        match = EXTRACTED.match(line)
+                        if match:
+                            found.add(match.group(1))
         except OSError as error:
             raise TableError(f"cannot read {netlist_file} ({error.strerror})") from None
     return found
 
 
-def run_kinds(spec_folder, rows, kinds):
+def configured_label(bench, configuration, extracted):
+    # a logic bench runs no netlist, and a model bench compares the model with the circuit of its cells
+    entry = {item["name"]: item for item in configuration.get("bench", [])}.get(bench)
+    if entry is None:
+        return None
+    if "no_corners" in entry:
+        return "logic"
+    if "model" in entry["name"].split("_"):
+        cells = entry.get("cell", [])
+        cells = {cells} if isinstance(cells, str) else set(cells)
+        drawn = {item["name"] for item in configuration.get("cell", []) if "layout" in item}
+        return "model against extracted core" if extracted or cells & drawn else "model against schematic"
+    return None
+
+
+def run_kinds(spec_folder, rows, kinds, configuration=None):
     result, extracted = {}, {}
     for row in rows:
         labelled = {"extracted" if kind == "layout" else kind for kind in kinds.get(row["name"], set())}
@@ -87,14 +108,20 @@ def run_kinds(spec_folder, rows, kinds):
             extracted[bench] = extracted_cells(Path(spec_folder) / bench)
         if labelled and bench and extracted[bench]:
             labelled = {"extracted"}
-        result[row["name"]] = labelled
+        label = configured_label(bench, configuration or {}, extracted.get(bench)) if bench else None
+        result[row["name"]] = {label} if label else labelled
     return result
+
+
+def configuration_of(name, root=ROOT):
+    configuration = tomllib.loads((root / "signoff" / f"{name}.toml").read_text())
+    limits = tomllib.loads((root / configuration["include"]).read_text())
+    return configuration, limits
 
 
 def rows_of(name):
     # the rows, and the corners in the order that the locked limits give them
-    configuration = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
-    limits = tomllib.loads((ROOT / configuration["include"]).read_text())
+    configuration, limits = configuration_of(name)
     rows = limits.get("spec", []) + configuration.get("spec", [])
     return rows, [corner["name"] for corner in limits.get("corner", [])]
 
@@ -131,14 +158,18 @@ def table(rows, values, kinds, corners):
     return lines
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="results_table.py", description="Print the README's results tables from the sign-off runs.")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff", help="folder that holds one sign-off run a configuration")
+    arguments = parser.parse_args(argv)
     output = []
     try:
         for name in CONFIGURATIONS:
-            spec = ROOT / "build" / "signoff" / name / "spec"
+            spec = arguments.runs / name / "spec"
             values, kinds = read_values(spec / "values.csv")
             rows, corners = rows_of(name)
-            output += [f"### {name}", ""] + table(rows, values, run_kinds(spec, rows, kinds), corners) + [""]
+            configuration, _ = configuration_of(name)
+            output += [f"### {name}", ""] + table(rows, values, run_kinds(spec, rows, kinds, configuration), corners) + [""]
     except TableError as error:
         print(f"results_table.py: {error}", file=sys.stderr)
         return 1

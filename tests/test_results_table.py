@@ -67,8 +67,12 @@ def test_extracted_cells_are_read_from_the_run_netlists():
     assert table.extracted_cells(CASES / "spec" / "trimmed_part") == {"weylift_levelup", "weylift_outpair"}
 
 
-def test_a_header_line_after_the_netlist_starts_is_not_read():
+def test_a_comment_inside_a_subcircuit_is_not_read():
     assert table.extracted_cells(CASES / "spec" / "tb_static") == set()
+
+
+def test_the_header_of_each_cell_is_read_after_the_cell_before_it():
+    assert table.extracted_cells(CASES / "spec" / "tb_glitch") == {"weylift_levelup", "weylift_outpair"}
 
 
 def test_a_row_on_extracted_runs_is_labelled_extracted():
@@ -90,3 +94,39 @@ def test_a_row_on_extracted_runs_is_labelled_extracted():
         "narrowed": {"extracted"},
         "unmeasured": set(),
     }
+
+
+CONFIGURATION = {
+    "cell": [{"name": "weylift_levelup", "layout": "build/layout/weylift_levelup.gds"}],
+    "bench": [
+        {"name": "trim_logic", "command": "python3 benches/trim_logic.py", "no_corners": "a logic bench"},
+        {"name": "model_check", "command": "python3 benches/model_check.py", "cell": ["weylift_oneshot", "weylift_levelup"]},
+        {"name": "model_blocks", "command": "python3 benches/model_blocks.py", "cell": "weylift_oneshot"},
+        {"name": "tb_static", "deck": "benches/tb_static.sp"},
+    ],
+}
+
+
+def test_logic_and_model_rows_are_labelled_from_the_configuration():
+    rows = [
+        {"name": "logic", "figure": "trim_logic.failures"},
+        {"name": "model", "figure": "model_check.delay_error_pct"},
+        {"name": "model_alone", "figure": "model_blocks.delay_error_pct"},
+        {"name": "static", "figure": "tb_static.ivpp_low_na"},
+        {"name": "absent", "figure": "tb_none.x"},
+    ]
+    kinds = {"logic": {"schematic"}, "static": {"schematic"}, "model_alone": {"schematic"}}
+    found = table.run_kinds(CASES / "spec", rows, kinds, CONFIGURATION)
+    assert found == {
+        "logic": {"logic"},
+        "model": {"model against extracted core"},
+        "model_alone": {"model against schematic"},
+        "static": {"schematic"},
+        "absent": set(),
+    }
+
+
+def test_a_model_bench_whose_runs_were_extracted_is_labelled_so():
+    assert table.configured_label("model_blocks", CONFIGURATION, {"weylift_levelup"}) == "model against extracted core"
+    assert table.configured_label("tb_static", CONFIGURATION, set()) is None
+    assert table.configured_label("tb_none", CONFIGURATION, set()) is None
