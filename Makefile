@@ -4,6 +4,7 @@ CORNER ?= tt
 SAMPLES ?= 0
 PYTHON ?= python3
 JOBS ?= 3
+RUNS ?= build/signoff
 LAYOUT_CELLS = weylift_outpair weylift_levelup weylift_core
 CROSSINGS = slow_hot slow_cold_high fast_cold fast_hot_low slow_passives_low fast_passives_high sf fs
 comma = ,
@@ -16,7 +17,7 @@ SAFE_START_LENGTHS = 2,4,7,10,13
 GP6_STEP_AT = --at vpp=6,7.5,9 --at vddl=4.5,5.0,5.5 --at temp=0,27,70
 SAFE_REGION_RUN = signoff sim benches/safe_region.toml safe_region --corner tt,slow,fast --at vpp=6,9 --at c1_side=$(SAFE_C1_SIDES) --at start_length=$(SAFE_START_LENGTHS) --schematic --samples 0 -j $(JOBS) --out build/safe_region
 
-.PHONY: all deps signoff test sim long-hold crossings safe-region gp6-step plots layout lock clean
+.PHONY: all deps signoff test sim long-hold crossings safe-region gp6-step plots datasheet layout lock clean
 
 all: signoff
 
@@ -68,8 +69,11 @@ gp6-step:
 
 plots:
 	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) doc/plots.py
-	$(PYTHON) doc/results_table.py
+	$(PYTHON) doc/plots.py --runs $(RUNS)
+	$(PYTHON) doc/results_table.py --runs $(RUNS)
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --runs $(RUNS)
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/weylift_core.tcl </dev/null

@@ -308,8 +308,8 @@ STRESS = [
     Item("trimmed_part", "m5_vgs_max_v", "M4 and M5 gate-source voltage", "set by the current of M1", "V"),
     Item("tb_gp6_step", "rated_gate_max_v", "Highest VGN1, GN3 and HOLD", "two short input cycles", "V"),
     Item("tb_gp6_step", "gp6_step_v", "Gate stress after two short cycles", "code 3, 2 us after the second rising edge", "V"),
-    Item("trimmed_part", "sweep_stress_v", "Gate stress over the codes stepped through", "production trim", "V"),
-    Item("trimmed_part", "table_stress_v", "Gate stress over the whole trim table", "production trim", "V"),
+    Item("trimmed_part", "sweep_stress_v", "Gate stress over the codes stepped through", "production trim, 27 C, nominal supplies", "V"),
+    Item("trimmed_part", "table_stress_v", "Gate stress over the whole trim table", "production trim, 27 C, nominal supplies", "V"),
 ]
 
 PULSES = [
@@ -334,12 +334,13 @@ POWERUP = [
 MISMATCH = [
     Item("trimmed_part", "drop_mv", "VPP-to-OUT drop", "1 mA sunk, end of a 200 us high hold", "mV"),
     Item("trimmed_part", "stress_v", "Gate stress, VPP minus Vgp6", "highest over the rising edge and the hold", "V"),
-    Item("trimmed_part", "table_stress_v", "Gate stress over the whole trim table", "production trim", "V"),
+    Item("trimmed_part", "table_stress_v", "Gate stress over the whole trim table", "production trim, 27 C, nominal supplies", "V"),
     Item("trimmed_part", "drop_pretrim_mv", "VPP-to-OUT drop before trim", "code 0, 10 us after the edge, 27 C, nominal supplies", "mV"),
 ]
 
 NOT_IN_RUN = "not in run"
-NOMINAL_FIGURES = ("sweep_stress_v", "table_stress_v")
+# taken in the trim at 27 C and nominal supplies, so every VPP point of a corner gives the same figure
+NOMINAL_FIGURES = ("sweep_stress_v", "table_stress_v", "drop_pretrim_mv")
 PULSE_WIDTHS = "0.5, 1, 2, 3, 5, 8, 12, 15, 20, 25, 30, 40, 60 and 100 ns"
 CHARGE_WINDOW = "from 0.5 us before the edge to 0.5 us before the next one, on the third 100 kHz cycle"
 
@@ -349,7 +350,8 @@ def characteristics(configuration, items, corners, typical="tt"):
     lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
     for item in items:
         runs = configuration.runs(item.bench)
-        for vpp in common_vpps(runs, corners):
+        vpps = common_vpps(runs, corners)
+        for vpp in vpps[-1:] if item.figure in NOMINAL_FIGURES else vpps:
             pairs = []
             for corner in corners:
                 found = values_at(runs, item.figure, corner, vpp, missing=configuration.missing)
@@ -357,7 +359,8 @@ def characteristics(configuration, items, corners, typical="tt"):
                     raise DatasheetError(f"{item.bench} has {len(found)} runs at {corner} and VPP {vpp:g} V")
                 pairs += [(value, corner) for value in found]
             row = covering_row(configuration.rows, item.bench, item.figure, vpp, corners)
-            condition = ", ".join(part for part in (item.condition, f"VPP {vpp:g} V") if part)
+            point = "" if item.figure in NOMINAL_FIGURES else f"VPP {vpp:g} V"
+            condition = ", ".join(part for part in (item.condition, point) if part)
             limit = limit_text(row) if row else ""
             if len(pairs) == len(corners):
                 middle = [number(dict((corner, value) for value, corner in pairs)[typical])] if typical else []
@@ -374,7 +377,7 @@ def mismatch(configuration, items, corners):
     for item in items:
         runs = configuration.runs(item.bench)
         vpps = sorted({run.vpp for run in runs if run.sample > 0 and all(any(r.corner == c and r.vpp == run.vpp and r.sample > 0 for r in runs) for c in corners)})
-        for vpp in vpps:
+        for vpp in vpps[-1:] if item.figure in NOMINAL_FIGURES else vpps:
             spans = []
             for corner in corners:
                 found = values_at(runs, item.figure, corner, vpp, samples=True, missing=configuration.missing)
@@ -383,7 +386,8 @@ def mismatch(configuration, items, corners):
             if row is None:
                 row = covering_row(configuration.rows, item.bench, item.figure, vpp, corners, samples=True, stretch=True)
             limit = limit_text(row) if row else ""
-            lines.append(f"| {item.parameter} | {item.condition}, VPP {vpp:g} V | " + " | ".join(spans) + f" | {item.unit} | {limit} |")
+            condition = item.condition if item.figure in NOMINAL_FIGURES else f"{item.condition}, VPP {vpp:g} V"
+            lines.append(f"| {item.parameter} | {condition} | " + " | ".join(spans) + f" | {item.unit} | {limit} |")
     return lines
 
 
@@ -408,6 +412,14 @@ def stretch_table(configuration, items, corner, vpp):
             status = results.status(found, row)
         value = number(found[0]) if found else NOT_IN_RUN
         lines.append(f"| {item.parameter} | {item.condition} | {value} | {item.unit} | {name} | {status} |")
+    for item in items:
+        runs = [run for run in configuration.runs(item.bench) if run.corner == corner and run.vpp == vpp and run.sample > 0]
+        row = covering_row(configuration.rows, item.bench, item.figure, vpp, [corner], samples=True, stretch=True)
+        if not runs or row is None:
+            continue
+        found = values_at(runs, item.figure, corner, vpp, samples=True, missing=configuration.missing)
+        value = f"{number(min(found))} to {number(max(found))}" if found else NOT_IN_RUN
+        lines.append(f"| {item.parameter} | {item.condition}, {len(runs)} mismatch samples | {value} | {item.unit} | {row['name']}, {limit_text(row)} | {results.status(found, row)} |")
     return lines
 
 
@@ -768,7 +780,7 @@ def document(runs_folder, root=ROOT, allow_missing=False):
     ]
     out += mismatch(main, MISMATCH, corners)
 
-    out += ["", f"### VPP {stretch_vpp:g} V", "", f"The specification's stretch goal holds every binding row at VPP {stretch_vpp:g} V at the {' and '.join(stretch_corners)} corner.", ""]
+    out += ["", f"### VPP {stretch_vpp:g} V", "", f"The specification's stretch goal asks for every binding row at VPP {stretch_vpp:g} V at the {' and '.join(stretch_corners)} corner, where the {main.name} run measures the part once more.", ""]
     at_stretch = [item for item in TIMING + OUTPUT + SUPPLY + STRESS if item.figure not in NOMINAL_FIGURES]
     for corner in stretch_corners:
         out += stretch_table(main, at_stretch, corner, stretch_vpp)

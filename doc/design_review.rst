@@ -19,7 +19,7 @@ Plan review
      - M6 drain leakage dominates the static current
      - tb_static (each device's share, M6 first), tb_m6_leakage
      - serious
-     - M6 is two 30 um fingers at L 0.6 um, whose length bin leaks a third of the 0.5 um bin's. tb_m6_leakage gives 54.4 nA at the fast corner and VPP 9 V, inside its 65 nA share (m6_leakage_budget row). tb_static now takes each block's share from a VPP source of its own: with IN low the output pair draws 54.3 nA and the level-up stage 1.2 nA at the fast corner (schematic, `signoff sim signoff/weylift.toml tb_static --corner fast`).
+     - M6 is two 30 um fingers at L 0.6 um, whose length bin leaks a third of the 0.5 um bin's. tb_m6_leakage gives 54.4 nA at the fast corner and VPP 9 V, inside its 65 nA share (m6_leakage_budget row). tb_static takes each block's share from a VPP source of its own: with IN low the output pair draws 54.3 nA and the level-up stage 1.4 nA at the fast corner and VPP 9 V (extracted core, `signoff run signoff/weylift.toml`).
    * - 2
      - No rail-gated device makes a 30 nA hold leg, and leg leakage pulls gp6 down
      - tb_static, tb_glitch (gp6 2 us after each pulse), make long-hold
@@ -29,7 +29,7 @@ Plan review
      - The charge budget left out M5 fighting the legs
      - trimmed_part (overhead_pct)
      - serious
-     - M5 did conduct with the legs: the first cut left gp4 1.85 to 2.74 V below VPP when VGN2 started (finding 14). The end of the rising VGN1 now kicks gp4 to VPP through a capacitor, and trimmed_part prints the charge through M5 during VGN2 (m5_charge_pc), at most 0.002 pC on the schematic at tt, slow and fast. The charge is the third axis of `make safe-region` (doc/safe_region.md).
+     - M5 did conduct with the legs: the first cut left gp4 1.85 to 2.74 V below VPP when VGN2 started (finding 14). The end of the rising VGN1 now kicks gp4 to VPP through a capacitor, and trimmed_part prints the charge through M5 during VGN2 (m5_charge_pc), at most 0.002 pC at tt, slow and fast with mismatch (extracted core, `signoff run signoff/weylift.toml`). The charge is the third axis of `make safe-region` (doc/safe_region.md).
    * - 4
      - A long OUT-high hold could end in overstress
      - trimmed_part (stress_v over the 200 us hold), make long-hold
@@ -39,12 +39,12 @@ Plan review
      - Short input pulses could start a sequence inside another
      - tb_glitch
      - serious
-     - Separate rising and falling VGN1 timers, VGN2 ends with PON, PON held off while VGN1 is high.
+     - Separate rising and falling VGN1 timers, VGN2 ends with PON, PON held off while VGN1 is high. The glitch_stress, glitch_high_settles_off and glitch_low_not_deeper rows are met at tt, slow and fast (extracted core, `signoff run signoff/weylift.toml`).
    * - 6
      - Power-up can fire a sequence
      - tb_powerup
      - serious
-     - Translators skewed so that Y rests low without VDD. With IN low, M6 never conducts in any of the six orders.
+     - Translators skewed so that Y rests low without VDD. With IN low, M6 never conducts in any of the six orders (powerup_m6_off and powerup_out_glitch rows, `signoff run signoff/weylift.toml`).
    * - 7
      - The production sweep overstresses strong parts
      - trimmed_part (sweep_stress_v), tests/test_tester.py
@@ -74,7 +74,7 @@ Plan review
      - M4 and M5 gate stress
      - trimmed_part (device maxima), m5_gate_source row
      - minor
-     - M1's restore cascode bounds the M4 and M5 gate-source voltage: at most 3.84 V at the sign-off corners (m5_gate_source row) and 4.31 V at the slow, cold, high-supply crossing (schematic, `signoff sim signoff/weylift_crossings.toml trimmed_part`).
+     - M1's restore cascode bounds the M4 and M5 gate-source voltage: at most 3.67 V at the sign-off corners (m5_gate_source row, `signoff run signoff/weylift.toml`) and 4.16 V at the slow_cold_high crossing (trimmed_part in `signoff run signoff/weylift_crossings.toml`), both on the extracted core.
 
 Second review
 -------------
@@ -90,15 +90,15 @@ Second review
    * - 1
      - A part that the trim rejects still passes every row at the kept code 7.
      - serious
-     - trimmed_part exits with an error and prints no drop or stress figure when no code gives 150 mV or less, so every row of that sample fails.
+     - trimmed_part exits with an error and prints no drop or stress figure when no code gives 150 mV or less, so every row of that sample fails (tests/test_trimmed_part.py, test_bench_fails_for_a_reject).
    * - 2
      - The gp6 window was set for a 4.0 to 4.3 V target that a slow M6 could not meet.
      - serious
-     - Measured instead of estimated. At 27 C a 40 um M6 needs 3.75 V (ff), 3.98 V (tt) and 4.21 V (ss) of gate drive for 150 mV at 1 mA, and 2.5 to 2.8 V for 250 mV at the corners' temperatures, so the target follows from the trim and no fixed window is used.
+     - No fixed window is used. The tester emulation picks the code that gives 150 mV at 27 C, so the gate drive follows from the trim, and the trimmed part holds the drop at every corner, sample and crossing (drop_trimmed, drop_trimmed_mismatch and drop_trimmed_crossings rows, `signoff run` of signoff/weylift.toml and signoff/weylift_crossings.toml, extracted core).
    * - 3
      - PON could rise before the one-shot's delays reset, so a short low pulse discharges gp6 twice.
      - serious
-     - Each PON edge has its own timer, reset by the opposite level, and PON cannot rise while VGN1 is high. tb_glitch has pass limits on stress and on the settled gp6.
+     - Each PON edge has its own timer, reset by the opposite level, and PON cannot rise while VGN1 is high. tb_glitch's glitch_stress, glitch_high_settles_off and glitch_low_not_deeper rows limit the stress and the settled gp6.
    * - 4
      - A tester that follows the full eight-code sweep takes good parts above the 5.5 V gate rating.
      - serious

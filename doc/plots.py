@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -13,14 +14,13 @@ sys.path.insert(0, str(ROOT / "trim"))
 import tester
 import trimmed_part as bench
 
-RUNS = ROOT / "build" / "signoff" / "weylift" / "spec" / "trimmed_part"
 PLOTS = ROOT / "doc" / "plots"
 
 
-def drop_against_code():
+def drop_against_code(runs):
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in ("slow", "tt", "fast"):
-        rows = tester.read_table(RUNS / f"{corner}_vpp_9" / "trim_table.txt")
+        rows = tester.read_table(runs / f"{corner}_vpp_9" / "trim_table.txt")
         axis.plot([row.code for row in rows], [row.drop_mv for row in rows], marker="o", label=corner)
     axis.axhline(tester.LIMIT_MV, color="grey", linestyle=":", label="trim limit")
     axis.set_xlabel("trim code")
@@ -31,8 +31,8 @@ def drop_against_code():
     figure.savefig(PLOTS / "drop_against_code.png")
 
 
-def edges_at_typical():
-    data = bench.load(RUNS / "tt_vpp_9" / "measure_wave.txt")
+def edges_at_typical(runs):
+    data = bench.load(runs / "tt_vpp_9" / "measure_wave.txt")
     start = bench.CYCLE_RISES[1] - 0.05e-6
     fall_start = bench.CYCLE_RISES[1] + bench.PERIOD / 2 - 0.05e-6
     figure, axes = plt.subplots(1, 2, figsize=(7, 3), dpi=100, sharey=True)
@@ -52,6 +52,10 @@ def edges_at_typical():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(prog="plots.py", description="Draw the datasheet's plots from the weylift sign-off run.")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff", help="folder that holds one sign-off run a configuration")
+    arguments = parser.parse_args()
+    runs = arguments.runs / "weylift" / "spec" / "trimmed_part"
     PLOTS.mkdir(exist_ok=True)
-    drop_against_code()
-    edges_at_typical()
+    drop_against_code(runs)
+    edges_at_typical(runs)

@@ -95,3 +95,7 @@ A low input pulse of 12 to 30 ns starts a falling and then a rising sequence, bu
 The 50 ms OUT-high hold ended with 0.6 V more gate drive at the fast corner, and more at tt and slow too. The new leg units are wider and leak about four times the first cut's, and the 40 um off PMOS keeper could not follow them: between the sf and fs corners the NMOS and PMOS leakage move apart by a factor of 100. The keeper is a PMOS mirror that returns three times the leakage of ten disabled leg units to gp6, so the pull-up follows the legs at every corner.
 
 With the mirror in place the net leakage on gp6 is a pull-up at every corner and crossing in `make long-hold` (doc/long_hold.md). At ff and 70 C it is strong enough that the drop reaches 250 mV after about 34 ms of OUT-high hold at fast_hot_low, which the datasheet states as the longest OUT-high time there.
+
+## Supply charge split by the integrator's ringing
+
+The first charge per edge from trimmed_part gave -0.58 pC of VDD charge on the rising edge at tt and VPP 6 V and 0.82 pC at VPP 9 V, while the two edges always added up to 0.85 pC. ngspice's trapezoidal rule leaves the current of a supply source ringing by up to 60 uA from one computed point to the next about its true value. The ringing cancels within each computed step, but a window that ends inside a step keeps half of one. The charge windows, and the cycle over which the charge overhead is taken, now end on the computed point nearest to their times. This moved the overhead at tt and VPP 6 V by 0.03 percentage points.

@@ -1,0 +1,3 @@
+# Energy record
+
+The record was cut short.

@@ -1,0 +1,5 @@
+# Energy record
+
+| Rate | Power |
+|---|---|
+| 1 Hz | 2 nW |
