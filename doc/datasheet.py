@@ -690,7 +690,7 @@ def document(runs_folder, root=ROOT, allow_missing=False):
         "",
         "## Description",
         "",
-        "weylift is a trimmed, low-power level-up shifter macro for the SKY130 process. It turns a logic input on VDD into a rail-to-rail drive of OUT between VSS and VPP for an electrostatic MEMS micro-valve. The output PMOS M6 must never see its full supply across its gate, so its gate node gp6 is set by a metered charge rather than by a supply. On a rising input the one-shot fires VGN1, which returns gp6 to VPP, and then VGN2, while the enabled pull-down legs remove charge from gp6 until a replica leg discharging its own capacitor ends the pulse. The level-up stage then isolates, and C1 with the gate of M6 holds gp6. On a falling input a static pull-up returns gp6 to VPP before the dead-time block turns the output NMOS M3 on, so the output pair never conducts together. No block draws a bias current once settled.",
+        "weylift is a trimmed, low-power level-up shifter macro for the SKY130 process. It turns a logic input on VDD into a rail-to-rail drive of OUT between VSS and VPP for an electrostatic MEMS micro-valve. The output PMOS M6 must never see its full supply across its gate, so its gate node gp6 is set by a metered charge rather than by a supply. On a rising input the one-shot fires VGN1, which returns gp6 to VPP, and then VGN2, while the enabled pull-down legs remove charge from gp6 until a replica leg discharging its own capacitor ends the pulse. The level-up stage then isolates, and C1 with the gate of M6 holds gp6. On a falling input a static pull-up returns gp6 to VPP before the dead-time block turns the output NMOS M3 on, so the output pair never conducts together.",
         "",
         DIAGRAM,
         "",
@@ -740,7 +740,8 @@ def document(runs_folder, root=ROOT, allow_missing=False):
         "",
     ]
     out += characteristics(main, TIMING, corners)
-    out += ["", "### Output", ""]
+    out += ["", "![Rising and falling edge at tt and VPP 9 V](plots/edges_tt.png)", ""]
+    out += ["### Output", ""]
     out += characteristics(main, OUTPUT, corners)
     out += [
         "",
@@ -789,7 +790,7 @@ def document(runs_folder, root=ROOT, allow_missing=False):
         "",
         "## Trim",
         "",
-        "The production trim is done at 27 C with VDD 1.8 V, VDDL 5.0 V and VPP 7.5 V. OUT is held high with 1 mA sunk, and the drop from VPP to OUT is read 10 us after the rising edge. The tester starts at code 0, steps upward and keeps the first code that gives 150 mV or less. A part with no passing code is a reject and is kept at code 7. The code then stays fixed across supply and temperature. Stopping at the first pass is the recommended procedure, and the stress over the codes stepped through and over the whole table is under Device stress. trim/tester.py emulates the procedure.",
+        "The production trim is done at 27 C with the typical supplies of Operating conditions. OUT is held high with 1 mA sunk, and the drop from VPP to OUT is read 10 us after the rising edge. The tester starts at code 0, steps upward and keeps the first code that gives 150 mV or less. A part with no passing code is a reject and is kept at code 7. The code then stays fixed across supply and temperature. Stopping at the first pass is the recommended procedure, and the stress over the codes stepped through and over the whole table is under Device stress. trim/tester.py emulates the procedure.",
         "",
         f"The drop against code below is the tester's table at each process corner of the {main.name} run (trimmed_part, {main.netlist('trimmed_part')}), in mV.",
         "",
@@ -817,7 +818,7 @@ def document(runs_folder, root=ROOT, allow_missing=False):
     out += [
         "## Long holds",
         "",
-        "In the OUT-high state the net leakage on gp6 is a pull-up, so a long hold weakens M6 and never raises the gate stress, and the drop rises slowly. The longest OUT-high time is the time at which the drop reaches 250 mV at 1 mA, extrapolated from a 50 ms hold at the tester's code (`make long-hold`, schematic, long-hold record). A valve held open for longer needs a refresh, IN taken low and high again, which returns gp6 to its trimmed level.",
+        "In the OUT-high state the net leakage on gp6 is a pull-up, so a long hold weakens M6 and never raises the gate stress, and the drop rises slowly. The longest OUT-high time is the time at which the drop at 1 mA reaches the limit of the drop row, extrapolated from a 50 ms hold at the tester's code (`make long-hold`, schematic, long-hold record). A valve held open for longer needs a refresh, IN taken low and high again, which returns gp6 to its trimmed level.",
         "",
     ]
     out += long_holds(root)
@@ -826,7 +827,7 @@ def document(runs_folder, root=ROOT, allow_missing=False):
         "",
         "## Input pulses",
         "",
-        f"tb_glitch drives high and low input pulses of {PULSE_WIDTHS} after the tester emulation, so each width figure is one of these. A pulse between the longest ignored and the shortest followed width moves OUT part of the way and back. Every pulse leaves gp6 either at VPP or at its trimmed level.",
+        f"tb_glitch drives high and low input pulses of {PULSE_WIDTHS} after the tester emulation, so each width figure is one of these. A pulse between the longest ignored and the shortest followed width moves OUT part of the way and back. After any pulse gp6 settles at VPP or at its trimmed level, within the limits of the rows below.",
         "",
     ]
     out += characteristics(main, PULSES, corners)
