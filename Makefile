@@ -16,7 +16,7 @@ SAFE_START_LENGTHS = 2,4,7,10,13
 GP6_STEP_AT = --at vpp=6,7.5,9 --at vddl=4.5,5.0,5.5 --at temp=0,27,70
 SAFE_REGION_RUN = signoff sim benches/safe_region.toml safe_region --corner tt,slow,fast --at vpp=6,9 --at c1_side=$(SAFE_C1_SIDES) --at start_length=$(SAFE_START_LENGTHS) --schematic --samples 0 -j $(JOBS) --out build/safe_region
 
-.PHONY: all deps signoff test sim long-hold crossings safe-region gp6-step plots layout lock clean
+.PHONY: all deps signoff test sim flow logic long-hold crossings safe-region gp6-step plots layout lock clean
 
 all: signoff
 
@@ -31,6 +31,12 @@ test: deps
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
+
+flow:
+	$(PYTHON) benches/trim_flow.py
+
+logic:
+	$(PYTHON) benches/trim_logic.py
 
 long-hold:
 	signoff sim benches/long_hold.toml tb_long_hold --corner tt,slow,fast --at vpp=9,10 --samples 0 -j $(JOBS) --out build/long_hold/corners
