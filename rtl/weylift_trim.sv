@@ -1,3 +1,5 @@
+`timescale 1ns/1ps
+
 module weylift_trim #(
   parameter int CHANNELS = 1
 ) (
