@@ -151,6 +151,31 @@ Block benches drive one block or a few with real neighbours. The times are the w
 | tb_glitch | the whole part, input pulses of 0.5 to 30 ns | 79.3 |
 | tb_powerup | the whole part, six supply orders with IN low and high | 184 |
 
+## Trim register
+
+The trim register, rtl/weylift_trim.sv, holds the code in the VDD (1.8 V) domain and drives the macro's TRIM[2:0]. Its reset is asynchronous and active low, so TRIM holds code 0, the lowest gate drive, from power-up on and before the first clock edge. The parameter CHANNELS sets the number of channels. Each channel has its own load bit and every channel shares the code bus, so with one channel the ports are those of the architecture.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | configuration clock, 10 MHz in flow/constraint.sdc |
+| rst_n | in | 1 | asynchronous reset to code 0, active low |
+| load | in | CHANNELS | writes code into the channel at the rising clock edge |
+| code | in | 3 | code to be written |
+| trim | out | 3 × CHANNELS | channel n's code on trim[3n+2:3n] |
+
+trim_logic is a self-checking testbench in Icarus Verilog around the register and the real-number model of the macro at VDD 1.8 V, VDDL 5.0 V and VPP 7.5 V. It checks TRIM after each write of every code, upwards and downwards, and gp6 one step deeper for each higher code at the next rising edge of IN, unchanged while a new code is written with IN high. It also checks TRIM with load held low, back-to-back loads, a reset between clock edges with IN high, and 200 cycles of seeded random loads against a reference. Its reset test counts the unknown outputs (TRIM, VALID and OUT_LOGIC) while reset is asserted and after it is released. benches/trim_logic.py compiles and runs it and prints failures, checks and reset_unknowns, and `make logic` runs it alone.
+
+trim_flow runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) on the register through flow/run.sh, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd and synthesis without abc. These are the kit's libraries nearest to the specification's range of 0 to 70 C and VDD 1.62 to 1.98 V. The fast library lies 30 mV below the highest VDD, since the kit has none faster. OpenSTA then times the routed netlist with its extracted parasitics, one corner's Liberty at a time, with a 5% derate on late and early paths. benches/trim_flow.py prints the violations after detailed routing (the router's DRC report and the antenna check) and the worst setup or hold slack at each corner. The flow's own LVS is not run. `make flow` runs it alone and builds under build/flow.
+
+| Bench | Figure | Result | Time |
+|---|---|---|---|
+| trim_logic | failures, checks, reset_unknowns | LOGIC_RESULT | LOGIC_TIME |
+| trim_flow | violations | 0 | 54 s on 2 cores |
+| trim_flow | slack_slow_ns | 2.45 ns | |
+| trim_flow | slack_fast_ns | 0.50 ns | |
+
+The figures are those of `signoff sim signoff/weylift.toml BENCH --corner tt --samples 0` on this machine, on the register's routed layout for trim_flow and on the model for trim_logic. The tools were Icarus Verilog 13.0, Yosys 0.69, OpenROAD 26Q2 and OpenSTA 3.1.0.
+
 ## Records
 
 | Record | Made by | Content |
