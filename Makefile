@@ -16,7 +16,7 @@ SAFE_START_LENGTHS = 2,4,7,10,13
 GP6_STEP_AT = --at vpp=6,7.5,9 --at vddl=4.5,5.0,5.5 --at temp=0,27,70
 SAFE_REGION_RUN = signoff sim benches/safe_region.toml safe_region --corner tt,slow,fast --at vpp=6,9 --at c1_side=$(SAFE_C1_SIDES) --at start_length=$(SAFE_START_LENGTHS) --schematic --samples 0 -j $(JOBS) --out build/safe_region
 
-.PHONY: all deps signoff test sim long-hold crossings safe-region gp6-step plots layout lock clean
+.PHONY: all deps signoff test sim long-hold crossings safe-region gp6-step model-parameters energy plots layout lock clean
 
 all: signoff
 
@@ -65,6 +65,16 @@ gp6-step:
 	signoff sim signoff/weylift_crossings.toml tb_gp6_step --corner sf,fs $(GP6_STEP_AT) --schematic --samples 0 -j $(JOBS) --out build/gp6_step/crossings || status=1; \
 	$(PYTHON) doc/gp6_step.py || status=1; \
 	exit $$status
+
+# the committed parameter files come from model_check's fit at each sign-off corner, VPP 9 V
+model-parameters:
+	rm -rf build/model_parameters
+	signoff sim signoff/weylift.toml model_check --corner tt,slow,fast --at vpp=9 --samples 0 -j $(JOBS) --out build/model_parameters
+	for corner in tt slow fast; do \
+	  file=model/parameters_$$corner.txt; [ $$corner = tt ] && file=model/parameters.txt; \
+	  { echo "# copied from the model_check run at $$corner by make model-parameters"; \
+	    cat build/model_parameters/spec/model_check/$${corner}_vpp_9/parameters.txt; } > $$file || exit 1; \
+	done
 
 plots:
 	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
