@@ -56,7 +56,7 @@ module trim_logic;
     checks++;
     if (pass !== 1'b1) begin
       failures++;
-      $display("trim_logic: fail at %0t ns, %s", $time, what);
+      $display("trim_logic: fail at %t, %s", $realtime, what);
     end
   endtask
 
@@ -80,7 +80,7 @@ module trim_logic;
     checks++;
     if (unknown > 0) begin
       reset_unknowns += unknown;
-      $display("trim_logic: %0d unknown outputs at %0t ns, %s", unknown, $time, where);
+      $display("trim_logic: %0d unknown outputs at %t, %s", unknown, $realtime, where);
     end
   endtask
 
@@ -133,6 +133,8 @@ module trim_logic;
     real settled;
     real previous;
 
+    $timeformat(-9, 1, " ns", 0);
+
     // power-up reset, with load and code unknown and the clock running
     load = 1'bx;
     code = 3'bx;
@@ -178,6 +180,9 @@ module trim_logic;
                       index, level[index], index - 1, level[index - 1]));
       falling_edge();
     end
+
+    for (int index = 0; index < 8; index++)
+      $display("trim_logic: code %0d, gp6 %.4f V, VPP minus gp6 %.4f V", index, level[index], vpp - level[index]);
 
     // every code again, downwards
     for (int index = 6; index >= 0; index--) begin

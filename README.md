@@ -169,12 +169,12 @@ trim_flow runs the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sk
 
 | Bench | Figure | Result | Time |
 |---|---|---|---|
-| trim_logic | failures, checks, reset_unknowns | LOGIC_RESULT | LOGIC_TIME |
+| trim_logic | failures, checks, reset_unknowns | 0 failures in 438 checks, 0 unknown outputs | 1.2 s |
 | trim_flow | violations | 0 | 54 s on 2 cores |
 | trim_flow | slack_slow_ns | 2.45 ns | |
 | trim_flow | slack_fast_ns | 0.50 ns | |
 
-The figures are those of `signoff sim signoff/weylift.toml BENCH --corner tt --samples 0` on this machine, on the register's routed layout for trim_flow and on the model for trim_logic. The tools were Icarus Verilog 13.0, Yosys 0.69, OpenROAD 26Q2 and OpenSTA 3.1.0.
+The figures are those of `signoff sim signoff/weylift.toml BENCH --corner tt --samples 0` on this machine, on the register's routed layout for trim_flow and on the model with its typical parameters (model/parameters.txt) for trim_logic. There the model gives gp6 0.18 V deeper for each code step, from 3.04 V below VPP at code 0 to 4.30 V at code 7. Both worst slacks are hold slacks, and the setup slack is about 77 ns at each corner. The planted fault tests/faults/trim_reset_code.patch makes the register reset to code 7, and trim_logic then counts 17 failures. The tools were Icarus Verilog 13.0, Yosys 0.69, OpenROAD 26Q2 and OpenSTA 3.1.0.
 
 ## Records
 
