@@ -131,7 +131,6 @@ module trim_logic;
 
   initial begin
     real settled;
-    real previous;
 
     $timeformat(-9, 1, " ns", 0);
 
