@@ -113,6 +113,10 @@ The level-up stage and the output pair are drawn by layout/weylift_core.tcl from
 | Magic | 8.3.629 | layout script, extraction |
 | Netgen | 1.5.321 | LVS |
 | KLayout | 0.30.8 | DRC, layout pictures |
+| Icarus Verilog | 13.0 | the real-number model, trim_logic and the energy record |
+| Yosys | 0.69 | synthesis in the trim register's flow |
+| OpenROAD and OpenSTA | 26Q2 and 3.1.0 | the trim register's flow and its slack |
+| OpenROAD-flow-scripts | under `$FLOW_HOME`, platform sky130hd | the stock flow that trim_flow runs |
 | Python | 3.11.7 | benches, records, tests |
 | pytest | 9.2.0 | `make test`, installed by it when missing |
 | matplotlib | installed by `make plots` and `make safe-region` when missing | plots |
@@ -187,6 +191,7 @@ The figures are those of `signoff sim signoff/weylift.toml BENCH --corner tt --s
 | doc/safe_region.md | `make safe-region` | safe points of C1 against the VGN1-to-VGN2 gap, with plots/safe_region.png |
 | doc/gp6_step.md | `make gp6-step` | movement of the gp6 step with VPP, VDDL and temperature |
 | doc/long_hold.md | `make long-hold` | gate drive and drop over 50 ms holds, and the longest OUT-high time |
+| doc/attempts/ | the signoff sim runs that each names | three attempts at each row still missed, with their figures |
 
 ## Files
 
@@ -196,6 +201,9 @@ The figures are those of `signoff sim signoff/weylift.toml BENCH --corner tt --s
 | layout/ | the Magic script that draws the core, and the picture script |
 | benches/ | ngspice decks, block benches in benches/blocks, and the command benches with their measurement code in benches/lib |
 | trim/ | tester.py, the production tester emulation |
+| model/ | the real-number SystemVerilog model, weylift.sv, and its parameter files |
+| rtl/ | the trim register, weylift_trim.sv |
+| flow/ | the trim register's OpenROAD flow script, configuration and constraints |
 | signoff/ | the three configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest tests, own inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, records, plots and their generators |
