@@ -73,7 +73,7 @@ model-parameters:
 	for corner in tt slow fast; do \
 	  file=model/parameters_$$corner.txt; [ $$corner = tt ] && file=model/parameters.txt; \
 	  { echo "# copied from the model_check run at $$corner by make model-parameters"; \
-	    cat build/model_parameters/spec/model_check/$${corner}_vpp_9/parameters.txt; } > $$file || exit 1; \
+	    cat build/model_parameters/spec/model_check/$${corner}_vpp_9.0/parameters.txt; } > $$file || exit 1; \
 	done
 
 plots:

@@ -18,7 +18,8 @@ module model_check_bench;
   // OUT's crossings of VPP/2, interpolated between the model's steps
   real last_time = 0.0, last_out = 0.0;
   real rises[$], falls[$];
-  always @(out) begin
+  // every step of the model, since OUT may rest between steps before it moves
+  always @(dut.last) begin
     if (last_out < vpp / 2.0 && out >= vpp / 2.0)
       rises.push_back(last_time + (vpp / 2.0 - last_out) / (out - last_out) * ($realtime - last_time));
     if (last_out > vpp / 2.0 && out <= vpp / 2.0)
@@ -39,10 +40,13 @@ module model_check_bench;
   end
 
   real edge_in[$];
+  real rise_charge[$];
   task automatic pulse(input real rise_ns, input real high_ns);
     #(rise_ns - $realtime);
     in = 1'b1;
     edge_in.push_back($realtime);
+    // QVPP moves at the model's steps, and the model steps on every edge
+    @(dut.last) rise_charge.push_back(qvpp);
     #(high_ns);
     in = 1'b0;
     edge_in.push_back($realtime);
@@ -81,15 +85,15 @@ module model_check_bench;
     // three cycles at 100 kHz
     pulse(40e3, 5e3);
     pulse(50e3, 5e3);
-    #(59.5e3 - $realtime) charge_start = qvpp;
     fork
       pulse(60e3, 5e3);
       #(62e3 - $realtime) drive_after = vpp - gp6;
     join
-    #(69.5e3 - $realtime) charge_stop = qvpp;
 
-    // the hold at 1 mA
+    // the hold at 1 mA, whose edge closes the third cycle
     #(70e3 - $realtime) in = 1'b1;
+    @(dut.last) charge_stop = qvpp;
+    charge_start = rise_charge[2];
     #500 iload = 1e-3;
     #(10.07e6 - $realtime);
 

@@ -118,7 +118,8 @@ module weylift #(
     if (overdrive <= 0.0) return cap_voltage - sink * LOAD_RESISTANCE;
     limit = drive > vth6_sat ? beta6_sat / 2.0 * (drive - vth6_sat) ** 2 : 0.0;
     if (limit > beta6 * overdrive * overdrive / 2.0) limit = beta6 * overdrive * overdrive / 2.0;
-    knee = overdrive - $sqrt(overdrive * overdrive - 2.0 * limit / beta6);
+    knee = overdrive * overdrive - 2.0 * limit / beta6;
+    knee = overdrive - (knee > 0.0 ? $sqrt(knee) : 0.0);
     x = supply - cap_voltage - LOAD_RESISTANCE * (limit - sink);
     if (x >= knee) return supply - x;
     b = beta6 * overdrive + 1.0 / LOAD_RESISTANCE;
@@ -264,7 +265,13 @@ module weylift #(
   function automatic real next_time(input real t);
     real next, soon;
     soon = t + 2e-12;
-    if (settled) return t + HOLD_STEP;
+    // QVPP and the droop move only at steps, so the steps of a hold grow from the edge rather than starting at the longest
+    if (settled) begin
+      next = t + (t - t_edge) / 4.0;
+      if (next > t + HOLD_STEP) next = t + HOLD_STEP;
+      if (next < t + TAIL_STEP_MAX) next = t + TAIL_STEP_MAX;
+      return next;
+    end
     next = t + RAMP_STEP;
     if (!legs_on && !returning) begin
       next = t + (t - t_edge) / 4.0;
@@ -306,8 +313,9 @@ module weylift #(
       removed = 0.0;
       droop = 0.0;
     end
+    // only the part of the step after the legs started counts
     if (legs_on) begin
-      removed = removed + i_legs * step;
+      removed = removed + i_legs * (t - (last > t_legs ? last : t_legs));
       if (removed > q_target) removed = q_target;
       if (t >= t_legs_end - 2e-12) legs_on = 1'b0;
     end
