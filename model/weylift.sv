@@ -23,8 +23,8 @@ module weylift #(
   localparam real VPP_MIN = 6.0, VPP_MAX = 10.0;
 
   // time steps, s
-  localparam real RAMP_STEP = 0.1e-9;
-  localparam real TAIL_STEP_MAX = 20e-9;
+  localparam real RAMP_STEP = 0.2e-9;
+  localparam real TAIL_STEP_MAX = 50e-9;
   localparam real HOLD_STEP = 1e-3;
 
   // parameters, each from the file
@@ -200,7 +200,7 @@ module weylift #(
         if (side == -1) g_low = g_low / 2.0;
         side = -1;
       end
-      if (high - low < 1e-7 || (g < 1e-7 && g > -1e-7)) break;
+      if (high - low < 1e-5 || (g < 1e-5 && g > -1e-5)) break;
     end
     return v;
   endfunction
@@ -257,7 +257,6 @@ module weylift #(
     returning = 1'b1;
     vgs_return = -1.0;
     m3_on = 1'b1;
-    QVPP = QVPP + q_fall + c_fall * vgs;
     settled = 1'b0;
   endtask
 
@@ -278,7 +277,7 @@ module weylift #(
       if (next > t + TAIL_STEP_MAX) next = t + TAIL_STEP_MAX;
       if (next < t + RAMP_STEP) next = t + RAMP_STEP;
     end
-    if (m3_on && t > t_gn3 - gn3_edge && t < t_gn3 + 5.0 * gn3_edge + 2e-9) next = t + RAMP_STEP;
+    if (m3_on && t > t_gn3 - gn3_edge && t < t_gn3 + 2.0 * gn3_edge) next = t + RAMP_STEP;
     if (m3_on && soon < t_gn3 - gn3_edge && t_gn3 - gn3_edge < next) next = t_gn3 - gn3_edge;
     if (rising && soon < t_legs && t_legs < next) next = t_legs;
     if (rising && soon < t_gn3 && t_gn3 < next) next = t_gn3;
@@ -296,7 +295,10 @@ module weylift #(
 
     // gate return through M5
     if (returning && t >= t_return_start - 2e-12) begin
-      if (vgs_return < 0.0) vgs_return = vgs;
+      if (vgs_return < 0.0) begin
+        vgs_return = vgs;
+        QVPP = QVPP + q_fall + c_fall * vgs;
+      end
       vgs = t >= t_return_end - 2e-12 ? 0.0 : vgs_return * (t_return_end - t) / (t_return_end - t_return_start);
       if (t >= t_return_end - 2e-12) begin
         returning = 1'b0;
@@ -336,7 +338,12 @@ module weylift #(
     gn3_gate = gate;
     previous_vo = vo;
     current = m6_current(vgs, VPP - vo);
-    if (coupled) begin
+    // once settled, OUT moves by microvolts a step, so the gate takes the last OUT rather than a joint solution
+    if (coupled && settled) begin
+      vgs = base - c_gd / c_gp6 * vo;
+      if (vgs < 0.0) vgs = 0.0;
+      vo = pin(vgs, gate, VPP, vc, ILOAD);
+    end else if (coupled) begin
       vo = pin_coupled(base, c_gd / c_gp6, gate, VPP, vc, ILOAD);
       vgs = base - c_gd / c_gp6 * vo;
       if (vgs < 0.0) vgs = 0.0;
@@ -349,7 +356,7 @@ module weylift #(
 
     // settled once the pin and the load capacitor have stopped
     if (!legs_on && !returning && !(rising && t < t_legs_end) && !(m3_on && t < t_gn3 + gn3_edge)
-        && (vo - vc) < 1e-4 && (vc - vo) < 1e-4 && (vo - previous_vo) < 1e-5 && (previous_vo - vo) < 1e-5)
+        && (vo - vc) < 1e-4 && (vc - vo) < 1e-4 && (vo - previous_vo) < 1e-4 && (previous_vo - vo) < 1e-4)
       settled = 1'b1;
     last = t;
   endtask
