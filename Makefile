@@ -1,3 +1,4 @@
+SHELL = /bin/bash
 CONFIG ?= signoff/weylift.toml
 BENCH ?= trimmed_part
 CORNER ?= tt
@@ -75,6 +76,32 @@ model-parameters:
 	  { echo "# copied from the model_check run at $$corner by make model-parameters"; \
 	    cat build/model_parameters/spec/model_check/$${corner}_vpp_9.0/parameters.txt; } > $$file || exit 1; \
 	done
+
+# corner, VDD, VDDL, parameter file and the tester's code in the model_check run that made the file
+ENERGY_CORNERS = tt:1.8:5.0:model/parameters.txt:2 slow:1.62:4.5:model/parameters_slow.txt:3 fast:1.98:5.5:model/parameters_fast.txt:1
+ENERGY_CHECK = signoff sim signoff/weylift.toml model_check --corner tt --at vpp=9 --samples 0 -j 1 --out build/energy/model_check
+ENERGY_BUILD = iverilog -g2012 -o build/energy/energy.vvp benches/energy.sv model/weylift.sv
+ENERGY_RUN = vvp -n build/energy/energy.vvp +parameters=FILE +vdd=VDD +vddl=VDDL +vpp=9 +code=CODE +seed=1 +mode=MODE +out=build/energy/CORNER/MODE.txt
+
+energy:
+	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
+	rm -rf build/energy
+	mkdir -p build/energy
+	start=$$(date +%s); status=0; \
+	$(ENERGY_CHECK) || status=1; \
+	$(ENERGY_BUILD) || status=1; \
+	for entry in $(ENERGY_CORNERS); do \
+	  IFS=: read corner vdd vddl file code <<< "$$entry"; \
+	  mkdir -p build/energy/$$corner; \
+	  ( for mode in rates hold record; do \
+	      vvp -n build/energy/energy.vvp +parameters=$$file +vdd=$$vdd +vddl=$$vddl +vpp=9 +code=$$code +seed=1 +mode=$$mode \
+	        +out=build/energy/$$corner/$$mode.txt > build/energy/$$corner/$$mode.log || exit 1; \
+	    done ) & \
+	done; \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	$(PYTHON) doc/energy.py --seconds $$(( $$(date +%s) - start )) --step "model check at tt" "$(ENERGY_CHECK)" \
+	  --step "model build" "$(ENERGY_BUILD)" --step "each corner and mode" "$(ENERGY_RUN)" || status=1; \
+	exit $$status
 
 plots:
 	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib

@@ -108,6 +108,10 @@ The level-up stage and the output pair are drawn by layout/weylift_core.tcl. wey
 
 ![Output pair](plots/layout_weylift_outpair.png)
 
+## Real-number model and energy
+
+model/weylift.sv models OUT, the gp6 level against the trim code, the VPP charge of each edge and the droop of gp6 in holds, from parameters fitted at each corner (doc/model.md). The energy per edge and the average VPP power against toggle rate come from the model, in doc/energy.md.
+
 ## Not yet characterised
 
-The real-number model, the energy record over a long random toggle and the trim register are not built yet. The plots were made by `python3 doc/plots.py` from the sign-off run of signoff/weylift.toml.
+The trim register is not built yet. The plots were made by `python3 doc/plots.py` from the sign-off run of signoff/weylift.toml.

@@ -95,3 +95,27 @@ A low input pulse of 12 to 30 ns starts a falling and then a rising sequence, bu
 The 50 ms OUT-high hold ended with 0.6 V more gate drive at the fast corner, and more at tt and slow too. The new leg units are wider and leak about four times the first cut's, and the 40 um off PMOS keeper could not follow them: between the sf and fs corners the NMOS and PMOS leakage move apart by a factor of 100. The keeper is a PMOS mirror that returns three times the leakage of ten disabled leg units to gp6, so the pull-up follows the legs at every corner.
 
 With the mirror in place the net leakage on gp6 is a pull-up at every corner and crossing in `make long-hold` (doc/long_hold.md). At ff and 70 C it is strong enough that the drop reaches 250 mV after about 34 ms of OUT-high hold at fast_hot_low, which the datasheet states as the longest OUT-high time there.
+
+## Miller feedback in the model
+
+The first model took M6's gate drive from the legs' charge and the previous step's OUT, then OUT from that drive. The Miller term through M6's gate-drain capacitance then had a loop gain above one, and OUT rang between 0.2 and 3 V on alternate steps of the rising edge. The model now solves the pin and the gate drive together at each step.
+
+## Knee of M6 in the model
+
+Where the triode limit and the saturation limit of M6 met, the argument of a square root came out a rounding error below zero, and the pin voltage of that step was 8 V instead of 0.4 V. The argument is clamped at zero.
+
+## Legs counted before they started
+
+The model added the legs' charge for the whole step that ended at the legs' start, up to 2 ns of it, so the gp6 ramp began early and the rising delay read 2 ns short in the known-answer test. Only the part of a step after the legs' start counts.
+
+## OUT crossings between the model's steps
+
+The benches first took OUT's crossings of VPP/2 between two changes of OUT's value. OUT rests at VPP while GN3 starts to rise, so the interpolation spanned several steps and the falling delay read 1.3 ns short. The benches now sample OUT at every step of the model.
+
+## Charge of an edge's tail
+
+The model first integrated M6's current at the start of each step. On the 20 ns steps of an edge's tail against the load's 40 ns time constant that overcounts by a quarter, and the charge per cycle read 49 pC beyond Cload*VPP against 21 pC on transistors. With M3 off, the charge through M6 is now what the load capacitor and the sink took over the step.
+
+## Leakage into gp6 after an edge
+
+With gp6 forced at 3.4 V below VPP, the net leakage into it fell from 45 pA at 0.3 ms after the edge to 2.5 pA at 10 ms at tt, as the leg nodes settle, so a leakage read early in a hold overstates the droop tenfold. model_check averages it over 0.2 to 10 ms after the edge, the window over which it compares the droop with the whole part's.
