@@ -73,7 +73,7 @@ def record_summary(path, vpp=VPP):
         "power_nw": charge * vpp / duration * 1e9,
         "holds": len(holds),
         "droop_mv": max((droop for droop, _ in droops), default=0.0),
-        "droop_rate_mv_s": max((droop / seconds for droop, seconds in droops), default=0.0),
+        "droop_rate_mv_ms": max((droop / seconds / 1000 for droop, seconds in droops), default=0.0),
     }
 
 
@@ -205,8 +205,9 @@ def document(summaries, curves, holds, check, seconds, command):
         "",
         "In the OUT-high state the model's net leakage on gp6 is a pull-up at every corner, so the gate drive falls during a hold, "
         "the drop at 1 mA rises, and the gate stress never grows beyond its value after the edge. The model's leakage is the "
-        "average over 0.2 to 10 ms after an edge, which is larger than the leakage later in a hold, so these times are short "
-        "of those in doc/long_hold.md.",
+        "average over 0.2 to 10 ms after an edge, which is larger than the leakage later in a hold, and the model keeps it "
+        "until the drive reaches zero. Its droop over holds of seconds and its longest holds are therefore short of those "
+        "in doc/long_hold.md, and the holds of seconds turn M6 off.",
         "",
         "| Corner | Holds of 1 s or more | Largest droop in a hold | Fastest droop | Longest hold to 250 mV at 1 mA | Gate drive then |",
         "|---|---|---|---|---|---|",
@@ -214,7 +215,7 @@ def document(summaries, curves, holds, check, seconds, command):
     for name, summary in summaries.items():
         limit = holds[name]
         lines.append(
-            f"| {name} | {summary['holds']} | {summary['droop_mv']:.0f} mV | {summary['droop_rate_mv_s']:.3g} mV/s | "
+            f"| {name} | {summary['holds']} | {summary['droop_mv']:.0f} mV | {summary['droop_rate_mv_ms']:.3g} mV/ms | "
             f"{duration_text(limit['seconds'])} | {limit['drive_start']:.3f} to {limit['drive_end']:.3f} V |"
         )
     shortest = min(holds, key=lambda name: holds[name]["seconds"])

@@ -328,8 +328,8 @@ module weylift #(
     if (settled && rising) droop = droop + i_leak * step / c_hold;
     coupled = (legs_on || rising && t >= t_legs_end && !overhead_due) && !(returning && t >= t_return_start);
     base = vgs_start + (removed + c_gd * out_start) / c_gp6 - droop;
-    // static current
-    QVPP = QVPP + (vgs > vth6_sat ? i_static_high : i_static_low) * step;
+    // static current of the input's state, since OUT stays high after a hold has turned M6 off
+    QVPP = QVPP + (rising ? i_static_high : i_static_low) * step;
 
     // load capacitor, then the pin
     previous_vc = vc;

@@ -28,7 +28,7 @@ def test_record_droop_takes_the_largest_hold():
     summary = energy.record_summary(CASES / "record.txt")
     assert summary["holds"] == 1
     assert summary["droop_mv"] == pytest.approx(150)
-    assert summary["droop_rate_mv_s"] == pytest.approx(100)
+    assert summary["droop_rate_mv_ms"] == pytest.approx(0.1)
 
 
 @pytest.mark.parametrize("name", ["garbled.txt", "one_direction.txt", "absent.txt"])
