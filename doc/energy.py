@@ -89,7 +89,10 @@ def hold(path):
     if len(rows) != 1:
         raise RecordError(f"{path} holds {len(rows)} lines, not one")
     (seconds, drive_start, drive_end, drop_mv), = rows
-    return {"seconds": seconds, "drive_start": drive_start, "drive_end": drive_end, "drop_mv": drop_mv}
+    if seconds <= 0:
+        raise RecordError(f"{path}: the hold lasted {seconds:g} s")
+    return {"seconds": seconds, "drive_start": drive_start, "drive_end": drive_end, "drop_mv": drop_mv,
+            "rate_mv_ms": (drive_start - drive_end) / seconds}
 
 
 def agreement(path=CHECK_LOG):
@@ -209,13 +212,13 @@ def document(summaries, curves, holds, check, seconds, command):
         "until the drive reaches zero. Its droop over holds of seconds and its longest holds are therefore short of those "
         "in doc/long_hold.md, and the holds of seconds turn M6 off.",
         "",
-        "| Corner | Holds of 1 s or more | Largest droop in a hold | Fastest droop | Longest hold to 250 mV at 1 mA | Gate drive then |",
+        "| Corner | Holds of 1 s or more | Largest droop in a hold | Droop rate | Longest hold to 250 mV at 1 mA | Gate drive then |",
         "|---|---|---|---|---|---|",
     ]
     for name, summary in summaries.items():
         limit = holds[name]
         lines.append(
-            f"| {name} | {summary['holds']} | {summary['droop_mv']:.0f} mV | {summary['droop_rate_mv_ms']:.3g} mV/ms | "
+            f"| {name} | {summary['holds']} | {summary['droop_mv']:.0f} mV | {limit['rate_mv_ms']:.3g} mV/ms | "
             f"{duration_text(limit['seconds'])} | {limit['drive_start']:.3f} to {limit['drive_end']:.3f} V |"
         )
     shortest = min(holds, key=lambda name: holds[name]["seconds"])

@@ -52,6 +52,7 @@ def test_hold_known_answer():
     limit = energy.hold(CASES / "hold.txt")
     assert limit["seconds"] == pytest.approx(1.27)
     assert limit["drive_end"] == pytest.approx(1.985)
+    assert limit["rate_mv_ms"] == pytest.approx(1.407 / 1.27)
 
 
 def test_a_record_of_two_lines_is_not_a_hold():

@@ -119,3 +119,7 @@ The model first integrated M6's current at the start of each step. On the 20 ns 
 ## Leakage into gp6 after an edge
 
 With gp6 forced at 3.4 V below VPP, the net leakage into it fell from 45 pA at 0.3 ms after the edge to 2.5 pA at 10 ms at tt, as the leg nodes settle, so a leakage read early in a hold overstates the droop tenfold. model_check averages it over 0.2 to 10 ms after the edge, the window over which it compares the droop with the whole part's.
+
+## Static current after a long hold in the model
+
+The first energy record gave 405 nW at 1 Hz at the fast corner against 257 nW at 3 Hz. The model chose its static current from M6's gate drive, and a hold of half a second at the fast corner's droop takes the drive to zero, so the OUT-high half of each cycle was charged at the 54 nA of the OUT-low state. The model now takes the static current from the input's state, and the fast corner gives 254 nW at 1 Hz.
