@@ -510,18 +510,24 @@ def logic_benches(configuration):
     return benches
 
 
+ENERGY_TABLES = ("Charge and energy per edge", "Average power against toggle rate", "Holds")
+
+
 def energy_section(root=ROOT):
     path = root / "doc" / "energy.md"
     if not path.exists():
         return ["The energy record over a long random toggle is not built yet."]
     text = read_record("energy", root)
-    tables = markdown_tables(text)
-    if not tables:
-        raise DatasheetError(f"{path} holds no table")
-    heading, header, rows = tables[0]
-    lines = ["The real-number model gives the energy record over a long random toggle (`make energy`, energy record). Its first table follows.", ""]
-    lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(row[name] for name in header) + " |" for row in rows]
+    found = {heading: header for heading, header, rows in markdown_tables(text)}
+    lines = ["The real-number model gives the energy record over a long random toggle at VPP 9 V (`make energy`, energy record), from its parameters fitted at each corner."]
+    for heading in ENERGY_TABLES:
+        header = found.get(heading)
+        if header is None:
+            raise DatasheetError(f"{path} has no table under '{heading}'")
+        rows = table_under(text, heading, "the energy record")
+        lines += ["", f"{heading}:", "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        lines += ["| " + " | ".join(row[name] for name in header) + " |" for row in rows]
+    lines += ["", "The model keeps the net leakage on gp6 of the first 10 ms after an edge, which is larger than later in a hold, so its longest holds are shorter than the transistor figures under Long holds."]
     if (root / "doc" / "plots" / "energy.png").exists():
         lines += ["", "![Energy record](plots/energy.png)"]
     return lines

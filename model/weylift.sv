@@ -23,8 +23,8 @@ module weylift #(
   localparam real VPP_MIN = 6.0, VPP_MAX = 10.0;
 
   // time steps, s
-  localparam real RAMP_STEP = 0.1e-9;
-  localparam real TAIL_STEP_MAX = 20e-9;
+  localparam real RAMP_STEP = 0.2e-9;
+  localparam real TAIL_STEP_MAX = 50e-9;
   localparam real HOLD_STEP = 1e-3;
 
   // parameters, each from the file
@@ -118,7 +118,8 @@ module weylift #(
     if (overdrive <= 0.0) return cap_voltage - sink * LOAD_RESISTANCE;
     limit = drive > vth6_sat ? beta6_sat / 2.0 * (drive - vth6_sat) ** 2 : 0.0;
     if (limit > beta6 * overdrive * overdrive / 2.0) limit = beta6 * overdrive * overdrive / 2.0;
-    knee = overdrive - $sqrt(overdrive * overdrive - 2.0 * limit / beta6);
+    knee = overdrive * overdrive - 2.0 * limit / beta6;
+    knee = overdrive - (knee > 0.0 ? $sqrt(knee) : 0.0);
     x = supply - cap_voltage - LOAD_RESISTANCE * (limit - sink);
     if (x >= knee) return supply - x;
     b = beta6 * overdrive + 1.0 / LOAD_RESISTANCE;
@@ -199,7 +200,7 @@ module weylift #(
         if (side == -1) g_low = g_low / 2.0;
         side = -1;
       end
-      if (high - low < 1e-7 || (g < 1e-7 && g > -1e-7)) break;
+      if (high - low < 1e-5 || (g < 1e-5 && g > -1e-5)) break;
     end
     return v;
   endfunction
@@ -256,7 +257,6 @@ module weylift #(
     returning = 1'b1;
     vgs_return = -1.0;
     m3_on = 1'b1;
-    QVPP = QVPP + q_fall + c_fall * vgs;
     settled = 1'b0;
   endtask
 
@@ -264,14 +264,20 @@ module weylift #(
   function automatic real next_time(input real t);
     real next, soon;
     soon = t + 2e-12;
-    if (settled) return t + HOLD_STEP;
+    // QVPP and the droop move only at steps, so the steps of a hold grow from the edge rather than starting at the longest
+    if (settled) begin
+      next = t + (t - t_edge) / 4.0;
+      if (next > t + HOLD_STEP) next = t + HOLD_STEP;
+      if (next < t + TAIL_STEP_MAX) next = t + TAIL_STEP_MAX;
+      return next;
+    end
     next = t + RAMP_STEP;
     if (!legs_on && !returning) begin
       next = t + (t - t_edge) / 4.0;
       if (next > t + TAIL_STEP_MAX) next = t + TAIL_STEP_MAX;
       if (next < t + RAMP_STEP) next = t + RAMP_STEP;
     end
-    if (m3_on && t > t_gn3 - gn3_edge && t < t_gn3 + 5.0 * gn3_edge + 2e-9) next = t + RAMP_STEP;
+    if (m3_on && t > t_gn3 - gn3_edge && t < t_gn3 + 2.0 * gn3_edge) next = t + RAMP_STEP;
     if (m3_on && soon < t_gn3 - gn3_edge && t_gn3 - gn3_edge < next) next = t_gn3 - gn3_edge;
     if (rising && soon < t_legs && t_legs < next) next = t_legs;
     if (rising && soon < t_gn3 && t_gn3 < next) next = t_gn3;
@@ -289,7 +295,10 @@ module weylift #(
 
     // gate return through M5
     if (returning && t >= t_return_start - 2e-12) begin
-      if (vgs_return < 0.0) vgs_return = vgs;
+      if (vgs_return < 0.0) begin
+        vgs_return = vgs;
+        QVPP = QVPP + q_fall + c_fall * vgs;
+      end
       vgs = t >= t_return_end - 2e-12 ? 0.0 : vgs_return * (t_return_end - t) / (t_return_end - t_return_start);
       if (t >= t_return_end - 2e-12) begin
         returning = 1'b0;
@@ -306,8 +315,9 @@ module weylift #(
       removed = 0.0;
       droop = 0.0;
     end
+    // only the part of the step after the legs started counts
     if (legs_on) begin
-      removed = removed + i_legs * step;
+      removed = removed + i_legs * (t - (last > t_legs ? last : t_legs));
       if (removed > q_target) removed = q_target;
       if (t >= t_legs_end - 2e-12) legs_on = 1'b0;
     end
@@ -318,8 +328,8 @@ module weylift #(
     if (settled && rising) droop = droop + i_leak * step / c_hold;
     coupled = (legs_on || rising && t >= t_legs_end && !overhead_due) && !(returning && t >= t_return_start);
     base = vgs_start + (removed + c_gd * out_start) / c_gp6 - droop;
-    // static current
-    QVPP = QVPP + (vgs > vth6_sat ? i_static_high : i_static_low) * step;
+    // static current of the input's state, since OUT stays high after a hold has turned M6 off
+    QVPP = QVPP + (rising ? i_static_high : i_static_low) * step;
 
     // load capacitor, then the pin
     previous_vc = vc;
@@ -328,7 +338,12 @@ module weylift #(
     gn3_gate = gate;
     previous_vo = vo;
     current = m6_current(vgs, VPP - vo);
-    if (coupled) begin
+    // once settled, OUT moves by microvolts a step, so the gate takes the last OUT rather than a joint solution
+    if (coupled && settled) begin
+      vgs = base - c_gd / c_gp6 * vo;
+      if (vgs < 0.0) vgs = 0.0;
+      vo = pin(vgs, gate, VPP, vc, ILOAD);
+    end else if (coupled) begin
       vo = pin_coupled(base, c_gd / c_gp6, gate, VPP, vc, ILOAD);
       vgs = base - c_gd / c_gp6 * vo;
       if (vgs < 0.0) vgs = 0.0;
@@ -341,7 +356,7 @@ module weylift #(
 
     // settled once the pin and the load capacitor have stopped
     if (!legs_on && !returning && !(rising && t < t_legs_end) && !(m3_on && t < t_gn3 + gn3_edge)
-        && (vo - vc) < 1e-4 && (vc - vo) < 1e-4 && (vo - previous_vo) < 1e-5 && (previous_vo - vo) < 1e-5)
+        && (vo - vc) < 1e-4 && (vc - vo) < 1e-4 && (vo - previous_vo) < 1e-4 && (previous_vo - vo) < 1e-4)
       settled = 1'b1;
     last = t;
   endtask

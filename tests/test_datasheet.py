@@ -174,9 +174,12 @@ def test_a_table_row_with_missing_cells_fails():
 
 def test_energy_not_built_is_said_and_a_garbled_record_fails():
     assert sheet.energy_section(CASES) == ["The energy record over a long random toggle is not built yet."]
-    assert "| 1 Hz | 2 nW |" in sheet.energy_section(CASES / "energy_table")
+    section = sheet.energy_section(CASES / "energy_table")
+    assert "| 1 Hz | 2 nW |" in section and "| tt | 198 pC |" in section and "| tt | 1.3 s |" in section
     with pytest.raises(DatasheetError):
         sheet.energy_section(CASES / "energy_garbled")
+    with pytest.raises(DatasheetError):
+        sheet.energy_section(CASES / "energy_partial")
 
 
 def test_model_rows_not_built_unless_their_runs_exist():

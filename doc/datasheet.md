@@ -319,7 +319,41 @@ The sweep of C1 against the gap from the end of the rising VGN1 to the start of 
 
 ## Energy
 
-The energy record over a long random toggle is not built yet.
+The real-number model gives the energy record over a long random toggle at VPP 9 V (`make energy`, energy record), from its parameters fitted at each corner.
+
+Charge and energy per edge:
+
+| Corner | Edges | Time simulated | VPP charge | Rising edge | Falling edge | Energy a cycle | Beyond Cload*VPP | Average power |
+|---|---|---|---|---|---|---|---|---|
+| tt | 100,000 | 814 s | 33.7 uC | 198.3 pC, 1.78 nJ | 2.52 pC, 0.0227 nJ | 1.81 nJ | 20.8 pC | 373 nW |
+| slow | 100,000 | 814 s | 33.7 uC | 199.1 pC, 1.79 nJ | 2.58 pC, 0.0232 nJ | 1.82 nJ | 21.7 pC | 373 nW |
+| fast | 100,000 | 814 s | 34.2 uC | 196.3 pC, 1.77 nJ | 3.76 pC, 0.0338 nJ | 1.8 nJ | 20.0 pC | 378 nW |
+
+Average power against toggle rate:
+
+| Rate (Hz) | tt | slow | fast |
+|---|---|---|---|
+| 1 | 248 nW | 248 nW | 254 nW |
+| 3 | 252 nW | 251 nW | 257 nW |
+| 10 | 264 nW | 264 nW | 270 nW |
+| 30 | 300 nW | 300 nW | 306 nW |
+| 100 | 427 nW | 427 nW | 432 nW |
+| 300 | 788 nW | 790 nW | 792 nW |
+| 1000 | 2.05 uW | 2.06 uW | 2.05 uW |
+| 3000 | 5.66 uW | 5.69 uW | 5.65 uW |
+| 10000 | 18.3 uW | 18.4 uW | 18.2 uW |
+| 30000 | 54.4 uW | 54.7 uW | 54.2 uW |
+| 100000 | 181 uW | 182 uW | 180 uW |
+
+Holds:
+
+| Corner | Holds of 1 s or more | Largest droop in a hold | Droop rate | Longest hold to 250 mV at 1 mA | Gate drive then |
+|---|---|---|---|---|---|
+| tt | 50 | 3311 mV | 1.1 mV/ms | 1.27 s | 3.392 to 1.986 V |
+| slow | 50 | 2820 mV | 0.94 mV/ms | 1.38 s | 3.270 to 1.972 V |
+| fast | 50 | 3519 mV | 16.1 mV/ms | 90 ms | 3.519 to 2.069 V |
+
+![Energy record](plots/energy.png)
 
 ## Long holds
 
@@ -407,27 +441,29 @@ Every row that is missed or has no figure, with its worst figure over the corner
 
 | Configuration | Row | Limit | Best figure | At | Status | Pending reason |
 |---|---|---|---|---|---|---|
-| weylift | model_delay | at most 15 % | none |  | not measured | the real-number SystemVerilog model and its model_check bench are not built yet |
-| weylift | logic_bench | at most 0 | none |  | not measured | the trim register and its self-checking bench are not built yet |
-| weylift | logic_bench_checks | at least 100 | none |  | not measured | the trim register and its self-checking bench are not built yet |
-| weylift | logic_reset | at most 0 | none |  | not measured | the trim register and its reset test are not built yet |
-| weylift | flow_violations | at most 0 | none |  | not measured | the trim register's OpenROAD flow is not built yet |
-| weylift | flow_slack_slow | at least 0 ns | none |  | not measured | the trim register's OpenROAD flow is not built yet |
-| weylift | flow_slack_fast | at least 0 ns | none |  | not measured | the trim register's OpenROAD flow is not built yet |
-| weylift | charge_overhead_10pct (stretch) | at most 10 % | 16.57 % | slow | missed | stretch row missed on the extracted core, 15.8 to 16.6 % at the three corners against 10 %, since the legs, M5's tail and the kick take about 0.2 of C1's charge beyond the load's |
-| weylift | static_in_low_10v (stretch) | at most 100 nA | 150.9 nA | slow | missed | stretch row missed on the extracted core, 150.9 nA at the slow corner and VPP 10 V against 100 nA, of which the output pair takes 149.8 nA with M6 off across 10 V (tb_static's share) |
+| weylift | model_delay | at most 15 % | none |  | not measured | not listed |
+| weylift | logic_bench | at most 0 | none |  | not measured | not listed |
+| weylift | logic_bench_checks | at least 100 | none |  | not measured | not listed |
+| weylift | logic_reset | at most 0 | none |  | not measured | not listed |
+| weylift | flow_violations | at most 0 | none |  | not measured | not listed |
+| weylift | flow_slack_slow | at least 0 ns | none |  | not measured | not listed |
+| weylift | flow_slack_fast | at least 0 ns | none |  | not measured | not listed |
+| weylift | charge_overhead_10pct (stretch) | at most 10 % | 16.57 % | slow | missed | a stretch row, which gates nothing |
+| weylift | static_in_low_10v (stretch) | at most 100 nA | 150.9 nA | slow | missed | a stretch row, which gates nothing |
 | weylift | model_delay_10v (stretch) | at most 15 % | none |  | not measured | a stretch row, which gates nothing |
+| weylift | model_gp6 | at most 75 mV | none |  | not measured | not listed |
+| weylift | model_charge | at most 5 % | none |  | not measured | not listed |
+| weylift | model_droop | at most 20 % | none |  | not measured | not listed |
+| weylift | drop_hold | at most 250 mV | none |  | not measured | not listed |
 
 Other open items in signoff/pending:
 
 | Item | Reason |
 |---|---|
-| real_number_model | the timed SystemVerilog model of OUT, gp6 against code, charge per edge and droop is not written yet |
-| random_toggle_energy | the long random-toggle energy record on the model is not built yet |
-| trim_register | the weylift_trim register, its self-checking bench and its OpenROAD flow are not built yet |
-| circuit_fault_model | the second planted circuit fault, which must move a figure of the model, waits for the model |
-| logic_fault | the planted logic fault waits for the trim register |
-| gp6_step_movement | the gp6 step at code 3 moves by up to 0.775 V at ff over VPP 6 to 9 V, VDDL 4.5 to 5.5 V and 0 to 70 C against the 0.3 V aim, 0.58 V of it through VDDL, since the meter swing is VDDL less an nmos-led trip (doc/gp6_step.md) |
-| netlist_label | tool: signoff 1.6c prints every row of the weylift and weylift_crossings configurations as met or missed 'on the schematic' and writes netlist=schematic to values.csv, while each run's cells.spice holds weylift_levelup and weylift_outpair 'extracted by Magic'; doc/results_table.py labels the rows from those netlists instead |
+| stretch:charge_overhead_10pct | stretch row missed on the extracted core, 15.8 to 16.6 % at the three corners against 10 %, and out of reach in three recorded attempts (doc/attempts/charge_overhead_10pct-1.md, -2.md, -3.md), since the charge stored on C1 for the gate drive alone is over 10 % of the load's |
+| stretch:static_in_low_10v | stretch row missed on the extracted core, 150.9 nA at the slow corner and VPP 10 V against 100 nA, of which the output pair takes 149.8 nA, and out of reach in three recorded attempts (doc/attempts/static_in_low_10v-1.md, -2.md, -3.md), since M6's gate-induced drain leakage at 10 V allows at most 40 um, which no code can trim |
+| review:gp6_step_movement | the gp6 step at code 3 moves by up to 0.775 V against the design review's 0.3 V aim (doc/gp6_step.md, schematic), 0.58 V of it through VDDL, and stays above the aim in three recorded attempts (doc/attempts/gp6_step_movement-1.md, -2.md, -3.md), since the VPP term alone is 0.23 V |
+| weylift:spec:netlist_label | tool: signoff 1.6c prints every row of this configuration as met or missed 'on the schematic' and writes netlist=schematic to values.csv, while each run's cells.spice holds weylift_levelup and weylift_outpair 'extracted by Magic'; doc/results_table.py labels the rows from those netlists instead |
+| weylift_crossings:spec:netlist_label | tool: signoff 1.6c prints every row of this configuration as met or missed 'on the schematic' and writes netlist=schematic to values.csv, while each run's cells.spice holds weylift_levelup and weylift_outpair 'extracted by Magic'; doc/results_table.py labels the rows from those netlists instead |
 
 The plots are made by `python3 doc/plots.py` from the same weylift run, on the netlists that the run simulated, and the layout pictures by `make layout`.

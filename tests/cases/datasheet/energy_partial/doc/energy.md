@@ -1,0 +1,7 @@
+# Energy record
+
+## Average power against toggle rate
+
+| Rate | Power |
+|---|---|
+| 1 Hz | 2 nW |
