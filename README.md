@@ -117,7 +117,7 @@ model/weylift.sv is a real-number SystemVerilog model of the macro for Icarus (`
 | Magic | 8.3.629 | layout script, extraction |
 | Netgen | 1.5.321 | LVS |
 | KLayout | 0.30.8 | DRC, layout pictures |
-| Icarus Verilog | 13.0 | the real-number model, trim_logic and the energy record |
+| Icarus Verilog | 13.0 | the real-number model in model_check, trim_logic and `make energy` |
 | Yosys | 0.69 | synthesis in the trim register's flow |
 | OpenROAD and OpenSTA | 26Q2 and 3.1.0 | the trim register's flow and its slack |
 | OpenROAD-flow-scripts | under `$FLOW_HOME`, platform sky130hd | the stock flow that trim_flow runs |
@@ -125,7 +125,6 @@ model/weylift.sv is a real-number SystemVerilog model of the macro for Icarus (`
 | pytest | 9.2.0 | `make test`, installed by it when missing |
 | matplotlib | installed by `make plots` and `make safe-region` when missing | plots |
 | signoff | 1.6c | sign-off |
-| Icarus Verilog | 13 | the real-number model, model_check and `make energy` |
 
 `signoff` is the project's sign-off command, installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints.
 
@@ -162,8 +161,8 @@ Block benches drive one block or a few with real neighbours. The times are the w
 | tb_gp6_step | the whole part, two short cycles at code 3 | 74.5 |
 | trimmed_part | the whole part after the tester emulation, every main figure | 54.1 |
 | model_check | block decks for the model's fit, then the whole part after the tester emulation with a 10 ms hold, and the model in Icarus | 81 (VPP 9 V only) |
-| tb_static | the whole part, static VPP current block by block | 16.9 |
-| tb_glitch | the whole part, input pulses of 0.5 to 30 ns | 79.3 |
+| tb_static | the whole part, static VDD, VDDL and VPP current, VPP's block by block | 19 |
+| tb_glitch | the whole part, input pulses of 0.5 to 100 ns | 93 |
 | tb_powerup | the whole part, six supply orders with IN low and high | 184 |
 
 ## Trim register
