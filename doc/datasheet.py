@@ -441,7 +441,7 @@ def read_pending(root=ROOT):
 
 
 def pending_key(configuration, row, pending):
-    for key in (f"{configuration}:spec:{row}", row, f"{row}_stretch"):
+    for key in (f"{configuration}:spec:{row}", f"stretch:{row}", row, f"{row}_stretch"):
         if key in pending:
             return key
     return None

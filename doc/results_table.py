@@ -84,14 +84,15 @@ def extracted_cells(folder):
     return found
 
 
-def configured_label(bench, configuration, extracted):
-    # a logic bench runs no netlist, and a model bench compares the model with the circuit of its cells
+def configured_label(bench, configuration, extracted, figure=""):
+    # a logic bench runs no netlist, and a model bench compares the model with the circuit of its cells,
+    # except for its part_ figures, which the circuit alone gives
     entry = {item["name"]: item for item in configuration.get("bench", [])}.get(bench)
     if entry is None:
         return None
     if "no_corners" in entry:
         return "logic"
-    if "model" in entry["name"].split("_"):
+    if "model" in entry["name"].split("_") and not figure.startswith("part_"):
         cells = entry.get("cell", [])
         cells = {cells} if isinstance(cells, str) else set(cells)
         drawn = {item["name"] for item in configuration.get("cell", []) if "layout" in item}
@@ -108,7 +109,8 @@ def run_kinds(spec_folder, rows, kinds, configuration=None):
             extracted[bench] = extracted_cells(Path(spec_folder) / bench)
         if labelled and bench and extracted[bench]:
             labelled = {"extracted"}
-        label = configured_label(bench, configuration or {}, extracted.get(bench)) if bench else None
+        figure = row.get("figure", "").split(".", 1)[-1]
+        label = configured_label(bench, configuration or {}, extracted.get(bench), figure) if bench else None
         result[row["name"]] = {label} if label else labelled
     return result
 

@@ -130,3 +130,8 @@ def test_a_model_bench_whose_runs_were_extracted_is_labelled_so():
     assert table.configured_label("model_blocks", CONFIGURATION, {"weylift_levelup"}) == "model against extracted core"
     assert table.configured_label("tb_static", CONFIGURATION, set()) is None
     assert table.configured_label("tb_none", CONFIGURATION, set()) is None
+
+
+def test_a_model_bench_figure_of_the_part_alone_keeps_its_netlist_label():
+    assert table.configured_label("model_blocks", CONFIGURATION, {"weylift_levelup"}, "part_drop_mv") is None
+    assert table.configured_label("model_blocks", CONFIGURATION, {"weylift_levelup"}, "drop_error_mv") == "model against extracted core"

@@ -22,11 +22,9 @@ Each figure names its bench, and each table its configuration. The Netlist colum
 
 | Configuration | Command | Kind | signoff | Verdict | Netlists |
 |---|---|---|---|---|---|
-| weylift | `signoff run signoff/weylift.toml` | models | 1.6c | OPEN | weylift_levelup and weylift_outpair extracted from their layouts, the other cells schematic |
+| weylift | `signoff run signoff/weylift.toml` | models | 1.6c | PASS | weylift_levelup and weylift_outpair extracted from their layouts, the other cells schematic |
 | weylift_crossings | `signoff run signoff/weylift_crossings.toml` | models | 1.6c | PASS | weylift_levelup and weylift_outpair extracted from their layouts, the other cells schematic |
 | weylift_core | `signoff run signoff/weylift_core.toml` | analog | 1.6c | PASS | the drawn cells extracted |
-
-These runs were made before their benches printed tb_glitch.pulse_high_full_ns, tb_glitch.pulse_high_ignored_ns, tb_glitch.pulse_low_full_ns, tb_glitch.pulse_low_ignored_ns, tb_static.ivdd_high_na, tb_static.ivdd_low_na, tb_static.ivddl_high_na, tb_static.ivddl_low_na, trimmed_part.out_fall_ns, trimmed_part.out_rise_ns, trimmed_part.vdd_fall_pc, trimmed_part.vdd_rise_pc, trimmed_part.vddl_fall_pc, trimmed_part.vddl_rise_pc, trimmed_part.vpp_fall_pc, trimmed_part.vpp_rise_pc, which are marked not in run.
 
 ## Pins
 
@@ -97,12 +95,12 @@ Min and max are over the tt, slow, fast corners of the weylift run, with the cor
 | Propagation delay, rising | IN 50 % to OUT 50 %, VPP 9 V | 20.51 (fast) | 22.49 | 27.41 (slow) | ns | at most 60 | trimmed_part | extracted |
 | Propagation delay, falling | IN 50 % to OUT 50 %, VPP 6 V | 11 (fast) | 11.61 | 13.16 (slow) | ns |  | trimmed_part | extracted |
 | Propagation delay, falling | IN 50 % to OUT 50 %, VPP 9 V | 11.08 (fast) | 11.72 | 13.39 (slow) | ns | at most 60 | trimmed_part | extracted |
-| OUT rise time | 10 to 90 % of VPP at the pin, VPP 6 V | not in run | not in run | not in run | ns |  | trimmed_part | extracted |
-| OUT rise time | 10 to 90 % of VPP at the pin, VPP 9 V | not in run | not in run | not in run | ns |  | trimmed_part | extracted |
-| OUT fall time | 90 to 10 % of VPP at the pin, VPP 6 V | not in run | not in run | not in run | ns |  | trimmed_part | extracted |
-| OUT fall time | 90 to 10 % of VPP at the pin, VPP 9 V | not in run | not in run | not in run | ns |  | trimmed_part | extracted |
+| OUT rise time | 10 to 90 % of VPP at the pin, VPP 6 V | 4.684 (fast) | 5.465 | 7.642 (slow) | ns |  | trimmed_part | extracted |
+| OUT rise time | 10 to 90 % of VPP at the pin, VPP 9 V | 5.536 (fast) | 6.602 | 9.197 (slow) | ns |  | trimmed_part | extracted |
+| OUT fall time | 90 to 10 % of VPP at the pin, VPP 6 V | 8.108 (fast) | 8.134 | 12.27 (slow) | ns |  | trimmed_part | extracted |
+| OUT fall time | 90 to 10 % of VPP at the pin, VPP 9 V | 11.75 (fast) | 12.91 | 19.98 (slow) | ns |  | trimmed_part | extracted |
 | Break-before-make, falling edge | gp6 within 0.4 V of VPP to GN3 at 0.5 V, VPP 6 V | 3.828 (fast) | 3.974 | 4.466 (slow) | ns | at least 2 | trimmed_part | extracted |
-| Break-before-make, falling edge | gp6 within 0.4 V of VPP to GN3 at 0.5 V, VPP 9 V | 4.219 (slow) | 4.249 | 4.451 (fast) | ns | at least 2 | trimmed_part | extracted |
+| Break-before-make, falling edge | gp6 within 0.4 V of VPP to GN3 at 0.5 V, VPP 9 V | 4.22 (slow) | 4.249 | 4.451 (fast) | ns | at least 2 | trimmed_part | extracted |
 | Break-before-make, rising edge | GN3 below 0.5 V to gp6 at VPP minus 1 V, VPP 6 V | 17.45 (fast) | 18.7 | 22.28 (slow) | ns | at least 2 | trimmed_part | extracted |
 | Break-before-make, rising edge | GN3 below 0.5 V to gp6 at VPP minus 1 V, VPP 9 V | 17.25 (fast) | 18.16 | 20.89 (slow) | ns | at least 2 | trimmed_part | extracted |
 
@@ -125,32 +123,32 @@ Static currents are averaged over 100 us once the transient has settled. The cha
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| VPP static current, IN low | settled, worse of codes 0 and 7, VPP 6 V | 0.9836 (slow) | 1.058 | 1.562 (fast) | nA | at most 100 | tb_static | extracted |
+| VPP static current, IN low | settled, worse of codes 0 and 7, VPP 6 V | 0.9837 (slow) | 1.058 | 1.562 (fast) | nA | at most 100 | tb_static | extracted |
 | VPP static current, IN low | settled, worse of codes 0 and 7, VPP 9 V | 55.09 (slow) | 55.15 | 55.72 (fast) | nA | at most 100 | tb_static | extracted |
-| VPP static current, IN high | settled, worse of codes 0 and 7, VPP 6 V | 0.5921 (slow) | 0.6385 | 1.139 (fast) | nA | at most 100 | tb_static | extracted |
+| VPP static current, IN high | settled, worse of codes 0 and 7, VPP 6 V | 0.5921 (slow) | 0.6383 | 1.139 (fast) | nA | at most 100 | tb_static | extracted |
 | VPP static current, IN high | settled, worse of codes 0 and 7, VPP 9 V | 1.11 (slow) | 1.164 | 1.905 (fast) | nA | at most 100 | tb_static | extracted |
-| VDDL static current, IN low | settled, worse of codes 0 and 7, VPP 6 V | not in run | not in run | not in run | nA |  | tb_static | extracted |
-| VDDL static current, IN low | settled, worse of codes 0 and 7, VPP 9 V | not in run | not in run | not in run | nA |  | tb_static | extracted |
-| VDDL static current, IN high | settled, worse of codes 0 and 7, VPP 6 V | not in run | not in run | not in run | nA |  | tb_static | extracted |
-| VDDL static current, IN high | settled, worse of codes 0 and 7, VPP 9 V | not in run | not in run | not in run | nA |  | tb_static | extracted |
-| VDD static current, IN low | settled, worse of codes 0 and 7, VPP 6 V | not in run | not in run | not in run | nA |  | tb_static | extracted |
-| VDD static current, IN low | settled, worse of codes 0 and 7, VPP 9 V | not in run | not in run | not in run | nA |  | tb_static | extracted |
-| VDD static current, IN high | settled, worse of codes 0 and 7, VPP 6 V | not in run | not in run | not in run | nA |  | tb_static | extracted |
-| VDD static current, IN high | settled, worse of codes 0 and 7, VPP 9 V | not in run | not in run | not in run | nA |  | tb_static | extracted |
-| VPP charge above CLOAD times VPP | one 100 kHz cycle, VPP 6 V | 15.84 (fast) | 16.34 | 16.57 (slow) | % | at most 25 | trimmed_part | extracted |
-| VPP charge above CLOAD times VPP | one 100 kHz cycle, VPP 9 V | 11.15 (fast) | 11.68 | 12.18 (slow) | % | at most 25 | trimmed_part | extracted |
-| VPP charge, rising edge | load charge included, VPP 6 V | not in run | not in run | not in run | pC |  | trimmed_part | extracted |
-| VPP charge, rising edge | load charge included, VPP 9 V | not in run | not in run | not in run | pC |  | trimmed_part | extracted |
-| VPP charge, falling edge | VPP 6 V | not in run | not in run | not in run | pC |  | trimmed_part | extracted |
-| VPP charge, falling edge | VPP 9 V | not in run | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDDL charge, rising edge | VPP 6 V | not in run | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDDL charge, rising edge | VPP 9 V | not in run | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDDL charge, falling edge | VPP 6 V | not in run | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDDL charge, falling edge | VPP 9 V | not in run | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDD charge, rising edge | VPP 6 V | not in run | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDD charge, rising edge | VPP 9 V | not in run | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDD charge, falling edge | VPP 6 V | not in run | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDD charge, falling edge | VPP 9 V | not in run | not in run | not in run | pC |  | trimmed_part | extracted |
+| VDDL static current, IN low | settled, worse of codes 0 and 7, VPP 6 V | 37.77 (slow) | 87.48 | 331.4 (fast) | nA |  | tb_static | extracted |
+| VDDL static current, IN low | settled, worse of codes 0 and 7, VPP 9 V | 37.75 (slow) | 87.47 | 331.4 (fast) | nA |  | tb_static | extracted |
+| VDDL static current, IN high | settled, worse of codes 0 and 7, VPP 6 V | 0.3723 (slow) | 0.6774 | 9.936 (fast) | nA |  | tb_static | extracted |
+| VDDL static current, IN high | settled, worse of codes 0 and 7, VPP 9 V | 0.3727 (slow) | 0.6931 | 9.952 (fast) | nA |  | tb_static | extracted |
+| VDD static current, IN low | settled, worse of codes 0 and 7, VPP 6 V | 0.01587 (slow) | 0.04703 | 1.044 (fast) | nA |  | tb_static | extracted |
+| VDD static current, IN low | settled, worse of codes 0 and 7, VPP 9 V | 0.01587 (slow) | 0.04703 | 1.044 (fast) | nA |  | tb_static | extracted |
+| VDD static current, IN high | settled, worse of codes 0 and 7, VPP 6 V | 0.01607 (slow) | 0.04471 | 0.9668 (fast) | nA |  | tb_static | extracted |
+| VDD static current, IN high | settled, worse of codes 0 and 7, VPP 9 V | 0.016 (slow) | 0.0446 | 0.9668 (fast) | nA |  | tb_static | extracted |
+| VPP charge above CLOAD times VPP | one 100 kHz cycle, VPP 6 V | 15.84 (fast) | 16.31 | 16.43 (slow) | % | at most 25 | trimmed_part | extracted |
+| VPP charge above CLOAD times VPP | one 100 kHz cycle, VPP 9 V | 11.15 (fast) | 11.68 | 12.17 (slow) | % | at most 25 | trimmed_part | extracted |
+| VPP charge, rising edge | load charge included, VPP 6 V | 135.6 (fast) | 136.4 | 136.8 (slow) | pC |  | trimmed_part | extracted |
+| VPP charge, rising edge | load charge included, VPP 9 V | 196.5 (fast) | 197.6 | 198.6 (slow) | pC |  | trimmed_part | extracted |
+| VPP charge, falling edge | VPP 6 V | 2.915 (slow) | 3.203 | 3.438 (fast) | pC |  | trimmed_part | extracted |
+| VPP charge, falling edge | VPP 9 V | 3.352 (slow) | 3.466 | 3.579 (fast) | pC |  | trimmed_part | extracted |
+| VDDL charge, rising edge | VPP 6 V | 9.402 (slow) | 12.18 | 14.31 (fast) | pC |  | trimmed_part | extracted |
+| VDDL charge, rising edge | VPP 9 V | 9.362 (slow) | 12.01 | 13.95 (fast) | pC |  | trimmed_part | extracted |
+| VDDL charge, falling edge | VPP 6 V | 6.804 (slow) | 9.466 | 11.82 (fast) | pC |  | trimmed_part | extracted |
+| VDDL charge, falling edge | VPP 9 V | 6.849 (slow) | 9.624 | 12.15 (fast) | pC |  | trimmed_part | extracted |
+| VDD charge, rising edge | VPP 6 V | 0.776 (slow) | 0.8301 | 0.92 (fast) | pC |  | trimmed_part | extracted |
+| VDD charge, rising edge | VPP 9 V | 0.7787 (slow) | 0.8273 | 0.9086 (fast) | pC |  | trimmed_part | extracted |
+| VDD charge, falling edge | VPP 6 V | 0.01842 (tt) | 0.01842 | 0.03107 (fast) | pC |  | trimmed_part | extracted |
+| VDD charge, falling edge | VPP 9 V | 0.01946 (slow) | 0.02127 | 0.02864 (fast) | pC |  | trimmed_part | extracted |
 
 M6 alone, with its gate on VPP and its drain on VSS, leaks 54.39 nA at the fast corner and VPP 9 V (tb_m6_leakage, extracted).
 
@@ -170,7 +168,7 @@ The dead-time block alone draws up to 838.2 nA from VDDL with IN low, at the fs 
 | Highest VGN1, GN3 and HOLD | two short input cycles, VPP 9 V | 3.737 (slow) | 4.305 | 4.899 (fast) | V | at most 5.5 | tb_gp6_step | extracted |
 | Gate stress after two short cycles | code 3, 2 us after the second rising edge, VPP 6 V | 2.976 (slow) | 3.355 | 3.726 (fast) | V | at most 5.4 | tb_gp6_step | extracted |
 | Gate stress after two short cycles | code 3, 2 us after the second rising edge, VPP 9 V | 3.271 (slow) | 3.572 | 3.924 (fast) | V | at most 5.4 | tb_gp6_step | extracted |
-| Gate stress over the codes stepped through | production trim, 27 C, nominal supplies | 3.111 (fast) | 3.243 | 3.376 (slow) | V | at most 5.5 | trimmed_part | extracted |
+| Gate stress over the codes stepped through | production trim, 27 C, nominal supplies | 3.112 (fast) | 3.243 | 3.376 (slow) | V | at most 5.5 | trimmed_part | extracted |
 | Gate stress over the whole trim table | production trim, 27 C, nominal supplies | 4.084 (slow) | 4.129 | 4.191 (fast) | V | at most 5.5 | trimmed_part | extracted |
 
 ### Crossings
@@ -183,10 +181,10 @@ The weylift_crossings run holds the specification's rows at each crossing withou
 | Propagation delay, rising | IN 50 % to OUT 50 %, VPP 9 V | 16.29 (fast_cold) | 33.85 (slow_hot) | ns | at most 60 | trimmed_part | extracted |
 | Propagation delay, falling | IN 50 % to OUT 50 %, VPP 6 V | 8.994 (fast_cold) | 16.2 (slow_hot) | ns |  | trimmed_part | extracted |
 | Propagation delay, falling | IN 50 % to OUT 50 %, VPP 9 V | 9.043 (fast_cold) | 16.64 (slow_hot) | ns | at most 60 | trimmed_part | extracted |
-| OUT rise time | 10 to 90 % of VPP at the pin, VPP 6 V | not in run | not in run | ns |  | trimmed_part | extracted |
-| OUT rise time | 10 to 90 % of VPP at the pin, VPP 9 V | not in run | not in run | ns |  | trimmed_part | extracted |
-| OUT fall time | 90 to 10 % of VPP at the pin, VPP 6 V | not in run | not in run | ns |  | trimmed_part | extracted |
-| OUT fall time | 90 to 10 % of VPP at the pin, VPP 9 V | not in run | not in run | ns |  | trimmed_part | extracted |
+| OUT rise time | 10 to 90 % of VPP at the pin, VPP 6 V | 3.055 (fast_cold) | 10.62 (slow_hot) | ns |  | trimmed_part | extracted |
+| OUT rise time | 10 to 90 % of VPP at the pin, VPP 9 V | 3.761 (fast_cold) | 12.39 (slow_hot) | ns |  | trimmed_part | extracted |
+| OUT fall time | 90 to 10 % of VPP at the pin, VPP 6 V | 0.678 (fast_cold) | 22.8 (slow_hot) | ns |  | trimmed_part | extracted |
+| OUT fall time | 90 to 10 % of VPP at the pin, VPP 9 V | 2.395 (fast_cold) | 31.14 (slow_hot) | ns |  | trimmed_part | extracted |
 | Break-before-make, falling edge | gp6 within 0.4 V of VPP to GN3 at 0.5 V, VPP 6 V | 2.855 (slow_cold_high) | 5.825 (slow_hot) | ns |  | trimmed_part | extracted |
 | Break-before-make, falling edge | gp6 within 0.4 V of VPP to GN3 at 0.5 V, VPP 9 V | 3.477 (fast_cold) | 5.506 (slow_hot) | ns |  | trimmed_part | extracted |
 | Break-before-make, rising edge | GN3 below 0.5 V to gp6 at VPP minus 1 V, VPP 6 V | 13.79 (fast_cold) | 27.76 (slow_hot) | ns |  | trimmed_part | extracted |
@@ -201,33 +199,33 @@ The weylift_crossings run holds the specification's rows at each crossing withou
 | VPP static current, IN low | settled, worse of codes 0 and 7, VPP 9 V | 55.08 (slow_passives_low) | 55.72 (fast_passives_high) | nA | at most 100 | tb_static | extracted |
 | VPP static current, IN high | settled, worse of codes 0 and 7, VPP 6 V | 0.5927 (slow_passives_low) | 1.135 (fast_passives_high) | nA | at most 100 | tb_static | extracted |
 | VPP static current, IN high | settled, worse of codes 0 and 7, VPP 9 V | 1.111 (slow_passives_low) | 1.903 (fast_passives_high) | nA | at most 100 | tb_static | extracted |
-| VDDL static current, IN low | settled, worse of codes 0 and 7, VPP 6 V | not in run | not in run | nA |  | tb_static | extracted |
-| VDDL static current, IN low | settled, worse of codes 0 and 7, VPP 9 V | not in run | not in run | nA |  | tb_static | extracted |
-| VDDL static current, IN high | settled, worse of codes 0 and 7, VPP 6 V | not in run | not in run | nA |  | tb_static | extracted |
-| VDDL static current, IN high | settled, worse of codes 0 and 7, VPP 9 V | not in run | not in run | nA |  | tb_static | extracted |
-| VDD static current, IN low | settled, worse of codes 0 and 7, VPP 6 V | not in run | not in run | nA |  | tb_static | extracted |
-| VDD static current, IN low | settled, worse of codes 0 and 7, VPP 9 V | not in run | not in run | nA |  | tb_static | extracted |
-| VDD static current, IN high | settled, worse of codes 0 and 7, VPP 6 V | not in run | not in run | nA |  | tb_static | extracted |
-| VDD static current, IN high | settled, worse of codes 0 and 7, VPP 9 V | not in run | not in run | nA |  | tb_static | extracted |
-| VPP charge above CLOAD times VPP | one 100 kHz cycle, VPP 6 V | 12.75 (fast_hot_low) | 20.31 (slow_cold_high) | % | at most 25 | trimmed_part | extracted |
+| VDDL static current, IN low | settled, worse of codes 0 and 7, VPP 6 V | 6.031 (sf) | 562.6 (fs) | nA |  | tb_static | extracted |
+| VDDL static current, IN low | settled, worse of codes 0 and 7, VPP 9 V | 6.032 (sf) | 562.7 (fs) | nA |  | tb_static | extracted |
+| VDDL static current, IN high | settled, worse of codes 0 and 7, VPP 6 V | 0.372 (slow_passives_low) | 9.941 (fast_passives_high) | nA |  | tb_static | extracted |
+| VDDL static current, IN high | settled, worse of codes 0 and 7, VPP 9 V | 0.3722 (slow_passives_low) | 9.959 (fast_passives_high) | nA |  | tb_static | extracted |
+| VDD static current, IN low | settled, worse of codes 0 and 7, VPP 6 V | 0.01587 (slow_passives_low) | 1.044 (fast_passives_high) | nA |  | tb_static | extracted |
+| VDD static current, IN low | settled, worse of codes 0 and 7, VPP 9 V | 0.01587 (slow_passives_low) | 1.044 (fast_passives_high) | nA |  | tb_static | extracted |
+| VDD static current, IN high | settled, worse of codes 0 and 7, VPP 6 V | 0.01599 (slow_passives_low) | 0.9668 (fast_passives_high) | nA |  | tb_static | extracted |
+| VDD static current, IN high | settled, worse of codes 0 and 7, VPP 9 V | 0.01605 (slow_passives_low) | 0.9668 (fast_passives_high) | nA |  | tb_static | extracted |
+| VPP charge above CLOAD times VPP | one 100 kHz cycle, VPP 6 V | 12.87 (fast_hot_low) | 20.31 (slow_cold_high) | % | at most 25 | trimmed_part | extracted |
 | VPP charge above CLOAD times VPP | one 100 kHz cycle, VPP 9 V | 9.541 (fast_hot_low) | 14.29 (slow_cold_high) | % | at most 25 | trimmed_part | extracted |
-| VPP charge, rising edge | load charge included, VPP 6 V | not in run | not in run | pC |  | trimmed_part | extracted |
-| VPP charge, rising edge | load charge included, VPP 9 V | not in run | not in run | pC |  | trimmed_part | extracted |
-| VPP charge, falling edge | VPP 6 V | not in run | not in run | pC |  | trimmed_part | extracted |
-| VPP charge, falling edge | VPP 9 V | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDDL charge, rising edge | VPP 6 V | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDDL charge, rising edge | VPP 9 V | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDDL charge, falling edge | VPP 6 V | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDDL charge, falling edge | VPP 9 V | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDD charge, rising edge | VPP 6 V | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDD charge, rising edge | VPP 9 V | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDD charge, falling edge | VPP 6 V | not in run | not in run | pC |  | trimmed_part | extracted |
-| VDD charge, falling edge | VPP 9 V | not in run | not in run | pC |  | trimmed_part | extracted |
+| VPP charge, rising edge | load charge included, VPP 6 V | 132.7 (fast_hot_low) | 140.7 (slow_cold_high) | pC |  | trimmed_part | extracted |
+| VPP charge, rising edge | load charge included, VPP 9 V | 194 (fast_hot_low) | 201.9 (slow_cold_high) | pC |  | trimmed_part | extracted |
+| VPP charge, falling edge | VPP 6 V | 2.716 (fast_hot_low) | 3.637 (slow_cold_high) | pC |  | trimmed_part | extracted |
+| VPP charge, falling edge | VPP 9 V | 3.163 (fast_hot_low) | 3.799 (slow_cold_high) | pC |  | trimmed_part | extracted |
+| VDDL charge, rising edge | VPP 6 V | 8.903 (slow_passives_low) | 15.07 (fast_passives_high) | pC |  | trimmed_part | extracted |
+| VDDL charge, rising edge | VPP 9 V | 8.866 (slow_passives_low) | 14.69 (fast_passives_high) | pC |  | trimmed_part | extracted |
+| VDDL charge, falling edge | VPP 6 V | 6.744 (slow_passives_low) | 12.66 (fs) | pC |  | trimmed_part | extracted |
+| VDDL charge, falling edge | VPP 9 V | 6.794 (slow_passives_low) | 12.78 (fs) | pC |  | trimmed_part | extracted |
+| VDD charge, rising edge | VPP 6 V | 0.7177 (fast_hot_low) | 1.007 (slow_cold_high) | pC |  | trimmed_part | extracted |
+| VDD charge, rising edge | VPP 9 V | 0.72 (fast_hot_low) | 0.9905 (slow_cold_high) | pC |  | trimmed_part | extracted |
+| VDD charge, falling edge | VPP 6 V | 0.01756 (slow_passives_low) | 0.02851 (fast_passives_high) | pC |  | trimmed_part | extracted |
+| VDD charge, falling edge | VPP 9 V | 0.018 (slow_hot) | 0.02683 (fast_passives_high) | pC |  | trimmed_part | extracted |
 | Largest gate-source voltage | every transistor of the level-up stage and the output pair, VPP 6 V | 4.432 (slow_passives_low) | 5.439 (fast_passives_high) | V |  | trimmed_part | extracted |
 | Largest gate-source voltage | every transistor of the level-up stage and the output pair, VPP 9 V | 4.43 (slow_passives_low) | 5.426 (fast_passives_high) | V |  | trimmed_part | extracted |
 | Largest drain-source voltage | every transistor of the level-up stage and the output pair, VPP 6 V | 6.346 (slow_hot) | 6.514 (sf) | V |  | trimmed_part | extracted |
 | Largest drain-source voltage | every transistor of the level-up stage and the output pair, VPP 9 V | 9.301 (slow_hot) | 9.482 (sf) | V |  | trimmed_part | extracted |
-| M4 and M5 gate-source voltage | set by the current of M1, VPP 6 V | 2.973 (fast_hot_low) | 3.668 (slow_cold_high) | V |  | trimmed_part | extracted |
+| M4 and M5 gate-source voltage | set by the current of M1, VPP 6 V | 2.973 (fast_hot_low) | 3.67 (slow_cold_high) | V |  | trimmed_part | extracted |
 | M4 and M5 gate-source voltage | set by the current of M1, VPP 9 V | 3.062 (fast_hot_low) | 4.162 (slow_cold_high) | V |  | trimmed_part | extracted |
 | Gate stress over the codes stepped through | production trim, 27 C, nominal supplies | 3.092 (fs) | 3.437 (slow_passives_low) | V |  | trimmed_part | extracted |
 | Gate stress over the whole trim table | production trim, 27 C, nominal supplies | 3.943 (fs) | 4.31 (sf) | V |  | trimmed_part | extracted |
@@ -253,26 +251,26 @@ The specification's stretch goal asks for every binding row at VPP 10 V at the s
 |---|---|---|---|---|---|
 | Propagation delay, rising | IN 50 % to OUT 50 % | 25.27 | ns | tpd_rise_10v, at most 60 | met |
 | Propagation delay, falling | IN 50 % to OUT 50 % | 13.48 | ns | tpd_fall_10v, at most 60 | met |
-| OUT rise time | 10 to 90 % of VPP at the pin | not in run | ns |  |  |
-| OUT fall time | 90 to 10 % of VPP at the pin | not in run | ns |  |  |
-| Break-before-make, falling edge | gp6 within 0.4 V of VPP to GN3 at 0.5 V | 3.688 | ns |  |  |
+| OUT rise time | 10 to 90 % of VPP at the pin | 8.889 | ns |  |  |
+| OUT fall time | 90 to 10 % of VPP at the pin | 23.58 | ns |  |  |
+| Break-before-make, falling edge | gp6 within 0.4 V of VPP to GN3 at 0.5 V | 3.689 | ns |  |  |
 | Break-before-make, rising edge | GN3 below 0.5 V to gp6 at VPP minus 1 V | 19.46 | ns |  |  |
 | VPP-to-OUT drop | 1 mA sunk, end of a 200 us high hold | 125.1 | mV | drop_trimmed_10v, at most 250 | met |
 | Gate stress, VPP minus Vgp6 | highest over the rising edge and the hold | 3.725 | V | gate_stress_10v, at most 5.4 | met |
-| Output PMOS gate drive with OUT low | from GN3 rising, falling-edge feedthrough included | 0.03086 | V | vgs_off_10v, at most 0.4 | met |
+| Output PMOS gate drive with OUT low | from GN3 rising, falling-edge feedthrough included | 0.03085 | V | vgs_off_10v, at most 0.4 | met |
 | VPP static current, IN low | settled, worse of codes 0 and 7 | 150.9 | nA | static_in_low_10v, at most 100 | missed |
 | VPP static current, IN high | settled, worse of codes 0 and 7 | 1.714 | nA | static_in_high_10v, at most 100 | met |
-| VDDL static current, IN low | settled, worse of codes 0 and 7 | not in run | nA |  |  |
-| VDDL static current, IN high | settled, worse of codes 0 and 7 | not in run | nA |  |  |
-| VDD static current, IN low | settled, worse of codes 0 and 7 | not in run | nA |  |  |
-| VDD static current, IN high | settled, worse of codes 0 and 7 | not in run | nA |  |  |
+| VDDL static current, IN low | settled, worse of codes 0 and 7 | 37.74 | nA |  |  |
+| VDDL static current, IN high | settled, worse of codes 0 and 7 | 0.3721 | nA |  |  |
+| VDD static current, IN low | settled, worse of codes 0 and 7 | 0.01587 | nA |  |  |
+| VDD static current, IN high | settled, worse of codes 0 and 7 | 0.01602 | nA |  |  |
 | VPP charge above CLOAD times VPP | one 100 kHz cycle | 12.55 | % | charge_overhead_10v, at most 25 | met |
-| VPP charge, rising edge | load charge included | not in run | pC |  |  |
-| VPP charge, falling edge |  | not in run | pC |  |  |
-| VDDL charge, rising edge |  | not in run | pC |  |  |
-| VDDL charge, falling edge |  | not in run | pC |  |  |
-| VDD charge, rising edge |  | not in run | pC |  |  |
-| VDD charge, falling edge |  | not in run | pC |  |  |
+| VPP charge, rising edge | load charge included | 221.1 | pC |  |  |
+| VPP charge, falling edge |  | 3.984 | pC |  |  |
+| VDDL charge, rising edge |  | 9.349 | pC |  |  |
+| VDDL charge, falling edge |  | 6.849 | pC |  |  |
+| VDD charge, rising edge |  | 0.7804 | pC |  |  |
+| VDD charge, falling edge |  | 0.01886 | pC |  |  |
 | Largest gate-source voltage | every transistor of the level-up stage and the output pair | 4.43 | V |  |  |
 | Largest drain-source voltage | every transistor of the level-up stage and the output pair | 10.27 | V |  |  |
 | M4 and M5 gate-source voltage | set by the current of M1 | 3.53 | V |  |  |
@@ -288,7 +286,7 @@ The drop against code below is the tester's table at each process corner of the 
 | Process corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | tt | 169.8 | 158.6 | 148.9 | 141.3 | 133.9 | 128.4 | 123.5 | 119.4 |
-| slow | 181.5 | 168.7 | 157.9 | 149.3 | 141.1 | 134.9 | 129.4 | 124.9 |
+| slow | 181.5 | 168.8 | 157.9 | 149.3 | 141.1 | 134.9 | 129.4 | 124.9 |
 | fast | 158.4 | 148.7 | 140.2 | 133.4 | 126.7 | 121.9 | 117.4 | 113.7 |
 
 ![Drop against code](plots/drop_against_code.png)
@@ -353,6 +351,8 @@ Holds:
 | slow | 50 | 2820 mV | 0.94 mV/ms | 1.38 s | 3.270 to 1.972 V |
 | fast | 50 | 3519 mV | 16.1 mV/ms | 90 ms | 3.519 to 2.069 V |
 
+The model keeps the net leakage on gp6 of the first 10 ms after an edge, which is larger than later in a hold, so its longest holds are shorter than the transistor figures under Long holds.
+
 ![Energy record](plots/energy.png)
 
 ## Long holds
@@ -382,14 +382,14 @@ tb_glitch drives high and low input pulses of 0.5, 1, 2, 3, 5, 8, 12, 15, 20, 25
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Longest high pulse that OUT ignores | OUT stays below 10 % of VPP, VPP 6 V | not in run | not in run | not in run | ns |  | tb_glitch | extracted |
-| Longest high pulse that OUT ignores | OUT stays below 10 % of VPP, VPP 9 V | not in run | not in run | not in run | ns |  | tb_glitch | extracted |
-| Shortest high pulse that OUT follows | OUT reaches 90 % of VPP on it and every longer one, VPP 6 V | not in run | not in run | not in run | ns |  | tb_glitch | extracted |
-| Shortest high pulse that OUT follows | OUT reaches 90 % of VPP on it and every longer one, VPP 9 V | not in run | not in run | not in run | ns |  | tb_glitch | extracted |
-| Longest low pulse that OUT ignores | OUT stays above 90 % of VPP, VPP 6 V | not in run | not in run | not in run | ns |  | tb_glitch | extracted |
-| Longest low pulse that OUT ignores | OUT stays above 90 % of VPP, VPP 9 V | not in run | not in run | not in run | ns |  | tb_glitch | extracted |
-| Shortest low pulse that OUT follows | OUT falls below 10 % of VPP on it and every longer one, VPP 6 V | not in run | not in run | not in run | ns |  | tb_glitch | extracted |
-| Shortest low pulse that OUT follows | OUT falls below 10 % of VPP on it and every longer one, VPP 9 V | not in run | not in run | not in run | ns |  | tb_glitch | extracted |
+| Longest high pulse that OUT ignores | OUT stays below 10 % of VPP, VPP 6 V | 15 (tt) | 15 | 20 (slow) | ns |  | tb_glitch | extracted |
+| Longest high pulse that OUT ignores | OUT stays below 10 % of VPP, VPP 9 V | 15 (tt) | 15 | 20 (slow) | ns |  | tb_glitch | extracted |
+| Shortest high pulse that OUT follows | OUT reaches 90 % of VPP on it and every longer one, VPP 6 V | 25 (tt) | 25 | 30 (slow) | ns |  | tb_glitch | extracted |
+| Shortest high pulse that OUT follows | OUT reaches 90 % of VPP on it and every longer one, VPP 9 V | 25 (tt) | 25 | 30 (slow) | ns |  | tb_glitch | extracted |
+| Longest low pulse that OUT ignores | OUT stays above 90 % of VPP, VPP 6 V | 8 (tt) | 8 | 12 (slow) | ns |  | tb_glitch | extracted |
+| Longest low pulse that OUT ignores | OUT stays above 90 % of VPP, VPP 9 V | 8 (tt) | 8 | 12 (slow) | ns |  | tb_glitch | extracted |
+| Shortest low pulse that OUT follows | OUT falls below 10 % of VPP on it and every longer one, VPP 6 V | 20 (tt) | 20 | 25 (slow) | ns |  | tb_glitch | extracted |
+| Shortest low pulse that OUT follows | OUT falls below 10 % of VPP on it and every longer one, VPP 9 V | 25 (tt) | 25 | 40 (slow) | ns |  | tb_glitch | extracted |
 | Gate stress during pulses | pulses of 0.5 to 30 ns, high and low, VPP 6 V | 2.999 (slow) | 3.22 | 3.386 (fast) | V | at most 5.4 | tb_glitch | extracted |
 | Gate stress during pulses | pulses of 0.5 to 30 ns, high and low, VPP 9 V | 3.301 (slow) | 3.433 | 3.562 (fast) | V | at most 5.4 | tb_glitch | extracted |
 | Output PMOS gate drive after a high pulse | 2 us after the pulse, VPP 6 V | 0.007909 (tt) | 0.007909 | 0.008499 (slow) | V | at most 0.4 | tb_glitch | extracted |
@@ -429,11 +429,25 @@ From the weylift_core run, which checks the drawn cells alone:
 
 ## Real-number model
 
-The real-number model is not built yet, so its rows have no figure.
+| Row | Measures | tt | slow | fast | Limit | Status | Netlist |
+|---|---|---|---|---|---|---|---|
+| model_delay | real-number model against transistors, propagation delay, worse edge | 1.612 | 2.377 | 0.4622 | at most 15 % | met | model against extracted core |
+| model_delay_10v | model against transistors, propagation delay, VPP 10 V, slow corner | not in row | 6.546 | not in row | at most 15 % | met | model against extracted core |
+| model_gp6 | model against transistors, VPP minus Vgp6 2 us after a rising edge at the tester's code | 8.272 | 2.368 | 6.906 | at most 75 mV | met | model against extracted core |
+| model_charge | model against transistors, VPP charge per 100 kHz cycle beyond Cload*VPP | 0.09607 | 0.1889 | 0.6952 | at most 5 % | met | model against extracted core |
+| model_droop | model against transistors, droop of VPP minus Vgp6 from 0.2 to 10 ms into an OUT-high hold | 0.04877 | 7.757 | 6.806 | at most 20 % | met | model against extracted core |
+| drop_hold | VPP-to-OUT drop at 1 mA at the end of a 10 ms high hold, trimmed code, whole part on transistors | 142.2 | 142.3 | 154.3 | at most 250 mV | met | extracted |
 
 ## Trim register
 
-The trim register is not built yet, so its rows have no figure.
+| Row | Measures | tt | slow | fast | Limit | Status | Netlist |
+|---|---|---|---|---|---|---|---|
+| logic_bench | self-checking bench of the trim register around the real-number model, failed checks | 0 | not in row | not in row | at most 0 | met | logic |
+| logic_bench_checks | checks made by the same bench, so that an empty run cannot pass | 438 | not in row | not in row | at least 100 | met | logic |
+| logic_reset | outputs unknown after reset, in the reset test | 0 | not in row | not in row | at most 0 | met | logic |
+| flow_violations | routing and design-rule violations of the trim register after the stock OpenROAD flow | 0 | not in row | not in row | at most 0 | met | logic |
+| flow_slack_slow | worst setup or hold slack at the slow corner with a 5% derate | 2.447 | not in row | not in row | at least 0 ns | met | logic |
+| flow_slack_fast | worst setup or hold slack at the fast corner with a 5% derate | 0.5045 | not in row | not in row | at least 0 ns | met | logic |
 
 ## Rows not met
 
@@ -441,27 +455,13 @@ Every row that is missed or has no figure, with its worst figure over the corner
 
 | Configuration | Row | Limit | Best figure | At | Status | Pending reason |
 |---|---|---|---|---|---|---|
-| weylift | model_delay | at most 15 % | none |  | not measured | not listed |
-| weylift | logic_bench | at most 0 | none |  | not measured | not listed |
-| weylift | logic_bench_checks | at least 100 | none |  | not measured | not listed |
-| weylift | logic_reset | at most 0 | none |  | not measured | not listed |
-| weylift | flow_violations | at most 0 | none |  | not measured | not listed |
-| weylift | flow_slack_slow | at least 0 ns | none |  | not measured | not listed |
-| weylift | flow_slack_fast | at least 0 ns | none |  | not measured | not listed |
-| weylift | charge_overhead_10pct (stretch) | at most 10 % | 16.57 % | slow | missed | a stretch row, which gates nothing |
-| weylift | static_in_low_10v (stretch) | at most 100 nA | 150.9 nA | slow | missed | a stretch row, which gates nothing |
-| weylift | model_delay_10v (stretch) | at most 15 % | none |  | not measured | a stretch row, which gates nothing |
-| weylift | model_gp6 | at most 75 mV | none |  | not measured | not listed |
-| weylift | model_charge | at most 5 % | none |  | not measured | not listed |
-| weylift | model_droop | at most 20 % | none |  | not measured | not listed |
-| weylift | drop_hold | at most 250 mV | none |  | not measured | not listed |
+| weylift | charge_overhead_10pct (stretch) | at most 10 % | 16.43 % | slow | missed | stretch row missed on the extracted core, 15.8 to 16.4 % at the three corners against 10 %, and out of reach in three recorded attempts (doc/attempts/charge_overhead_10pct-1.md, -2.md, -3.md), since the charge stored on C1 for the gate drive alone is over 10 % of the load's |
+| weylift | static_in_low_10v (stretch) | at most 100 nA | 150.9 nA | slow | missed | stretch row missed on the extracted core, 150.9 nA at the slow corner and VPP 10 V against 100 nA, of which the output pair takes 149.8 nA, and out of reach in three recorded attempts (doc/attempts/static_in_low_10v-1.md, -2.md, -3.md), since M6's gate-induced drain leakage at 10 V allows at most 40 um, which no code can trim |
 
 Other open items in signoff/pending:
 
 | Item | Reason |
 |---|---|
-| stretch:charge_overhead_10pct | stretch row missed on the extracted core, 15.8 to 16.6 % at the three corners against 10 %, and out of reach in three recorded attempts (doc/attempts/charge_overhead_10pct-1.md, -2.md, -3.md), since the charge stored on C1 for the gate drive alone is over 10 % of the load's |
-| stretch:static_in_low_10v | stretch row missed on the extracted core, 150.9 nA at the slow corner and VPP 10 V against 100 nA, of which the output pair takes 149.8 nA, and out of reach in three recorded attempts (doc/attempts/static_in_low_10v-1.md, -2.md, -3.md), since M6's gate-induced drain leakage at 10 V allows at most 40 um, which no code can trim |
 | review:gp6_step_movement | the gp6 step at code 3 moves by up to 0.775 V against the design review's 0.3 V aim (doc/gp6_step.md, schematic), 0.58 V of it through VDDL, and stays above the aim in three recorded attempts (doc/attempts/gp6_step_movement-1.md, -2.md, -3.md), since the VPP term alone is 0.23 V |
 | weylift:spec:netlist_label | tool: signoff 1.6c prints every row of this configuration as met or missed 'on the schematic' and writes netlist=schematic to values.csv, while each run's cells.spice holds weylift_levelup and weylift_outpair 'extracted by Magic'; doc/results_table.py labels the rows from those netlists instead |
 | weylift_crossings:spec:netlist_label | tool: signoff 1.6c prints every row of this configuration as met or missed 'on the schematic' and writes netlist=schematic to values.csv, while each run's cells.spice holds weylift_levelup and weylift_outpair 'extracted by Magic'; doc/results_table.py labels the rows from those netlists instead |
