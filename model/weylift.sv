@@ -370,26 +370,31 @@ module weylift #(
     else if (vo < VPP / 2.0) OUT_LOGIC = 1'b0;
   endtask
 
-  initial begin
-    QVPP = 0.0;
+  // state while a supply is missing
+  task automatic unpowered();
+    VALID = 1'b0;
+    powered = 1'b0;
+    defined = 1'b0;
     vgs = 0.0;
-    vc = 0.0;
     vo = 0.0;
-    droop = 0.0;
-    removed = 0.0;
-    last = 0.0;
+    vc = 0.0;
     rising = 1'b0;
     legs_on = 1'b0;
     returning = 1'b0;
+    overhead_due = 1'b0;
     m3_on = 1'b1;
     t_gn3 = -1.0;
+    settled = 1'b1;
+  endtask
+
+  initial begin
+    QVPP = 0.0;
+    droop = 0.0;
+    removed = 0.0;
+    last = 0.0;
     t_legs = 0.0;
     t_legs_end = 0.0;
-    overhead_due = 1'b0;
-    settled = 1'b1;
-    powered = 1'b0;
-    defined = 1'b0;
-    VALID = 1'b0;
+    unpowered();
     OUT = 0.0;
     OUT_LOGIC = 1'bx;
     gp6 = 0.0;
@@ -408,19 +413,7 @@ module weylift #(
 
     // OUT is unknown until the three supplies are valid, then defined from IN low or from the first edge
     if (!supplies_valid()) begin
-      VALID = 1'b0;
-      powered = 1'b0;
-      defined = 1'b0;
-      vgs = 0.0;
-      vo = 0.0;
-      vc = 0.0;
-      rising = 1'b0;
-      legs_on = 1'b0;
-      returning = 1'b0;
-      overhead_due = 1'b0;
-      m3_on = 1'b1;
-      t_gn3 = -1.0;
-      settled = 1'b1;
+      unpowered();
       last = now;
       in_seen = IN;
       OUT = 0.0;
