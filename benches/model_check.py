@@ -6,6 +6,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 
 import model_fit as fit
+import simulation
 import production_trim
 import tester
 import waveform as wf
@@ -45,19 +46,13 @@ UNITS = {
 }
 
 
-def compose(deck, extra=()):
-    header, netlist = signoff_files()
-    lines = deck.rstrip("\n").split("\n")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *extra, *lines[1:]]) + "\n"
-
-
 def run_deck(name, run_dir, parameters=None):
     extra = [f".param {key}={value:g}" for key, value in (parameters or {}).items()]
     text = (DECKS / f"{name}.sp").read_text()
     # a deck's own .param line comes after the extra ones and would win, so the extra ones replace it
     if extra:
         text = "\n".join(line for line in text.split("\n") if not line.startswith(".param")) + "\n"
-    simulate(compose(text, extra), run_dir, name)
+    simulate(simulation.compose(text, *signoff_files(), extra), run_dir, name)
 
 
 def columns(path, names):

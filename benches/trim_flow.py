@@ -1,6 +1,5 @@
 import os
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 
+from command import run_logged
 from flow_reports import ReportError, antenna_violations, drc_violations, router_violations, timing
 
 CONFIG = ROOT / "flow" / "config.mk"
@@ -27,16 +27,7 @@ def work_folder():
 
 
 def run(command, log, minutes, **options):
-    try:
-        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=60 * minutes, **options)
-    except FileNotFoundError:
-        raise FlowError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"{' '.join(map(str, command[:2]))} ran past {minutes} minutes") from None
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise FlowError(f"{' '.join(map(str, command[:2]))} failed with exit {result.returncode}, see {log}")
-    return result.stdout
+    return run_logged(command, log, minutes, FlowError, **options)
 
 
 def flow_variable(name, work):

@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -7,6 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "lib"))
 
+from command import run_logged
 from logic_report import FIGURES, ReportError, figures
 
 SOURCES = [ROOT / "rtl" / "weylift_trim.sv", ROOT / "model" / "weylift.sv", ROOT / "benches" / "trim_logic.sv"]
@@ -24,16 +24,7 @@ def work_folder():
 
 
 def run(command, log):
-    try:
-        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=60 * MINUTES, cwd=ROOT)
-    except FileNotFoundError:
-        raise BenchError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{command[0]} ran past {MINUTES} minutes") from None
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} failed with exit {result.returncode}, see {log}")
-    return result.stdout
+    return run_logged(command, log, MINUTES, BenchError, cwd=ROOT)
 
 
 def main():

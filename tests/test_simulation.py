@@ -20,6 +20,15 @@ def test_trim_runs_first_and_the_title_stays_first():
     assert lines[7:] == DECK.split("\n")[1:]
 
 
+def test_a_deck_without_control_gets_only_its_includes():
+    text = simulation.compose(DECK, "/run/header.spice", "/run/cells.spice", [".param vpp=9"])
+    lines = text.split("\n")
+    assert lines[:4] == ["bench title", ".include /run/header.spice", ".include /run/cells.spice", ".param vpp=9"]
+    assert lines[4:] == DECK.split("\n")[1:]
+    with pytest.raises(SimulationError):
+        simulation.compose(DECK.replace(".end\n", ""), "h", "n")
+
+
 def test_deck_without_end_fails():
     with pytest.raises(SimulationError):
         simulation.with_trim(DECK.replace(".end\n", ""), "h", "n", [])

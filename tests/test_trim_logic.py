@@ -51,7 +51,8 @@ def bench_copy(tmp_path, register, bench):
     for folder in ("benches/lib", "rtl", "model"):
         (tmp_path / folder).mkdir(parents=True)
     shutil.copy(ROOT / "benches" / "trim_logic.py", tmp_path / "benches")
-    shutil.copy(ROOT / "benches" / "lib" / "logic_report.py", tmp_path / "benches" / "lib")
+    for module in ("logic_report.py", "command.py"):
+        shutil.copy(ROOT / "benches" / "lib" / module, tmp_path / "benches" / "lib")
     (tmp_path / "rtl" / "weylift_trim.sv").write_text(register)
     (tmp_path / "model" / "weylift.sv").write_text(MODEL)
     (tmp_path / "model" / "parameters.txt").write_text("")

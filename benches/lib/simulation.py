@@ -33,15 +33,20 @@ def signoff_files():
     return Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST"))
 
 
-def with_trim(deck, header, netlist, control, extra=()):
+def compose(deck, header, netlist, extra=(), control=()):
     lines = deck.rstrip("\n").split("\n")
     if len(lines) < 3 or lines[-1].strip().lower() != ".end":
         raise SimulationError("the deck does not end with .end")
 
-    # the title stays first, and the trim's control block comes before the deck's own, so it runs first
-    composed = [lines[0], f".include {header}", f".include {netlist}", *extra, ".control", *control, ".endc"]
+    # the title stays first, and a control block given here comes before the deck's own, so it runs first
+    block = [".control", *control, ".endc"] if control else []
+    composed = [lines[0], f".include {header}", f".include {netlist}", *extra, *block]
     composed += lines[1:]
     return "\n".join(composed) + "\n"
+
+
+def with_trim(deck, header, netlist, control, extra=()):
+    return compose(deck, header, netlist, extra, control)
 
 
 def simulate(text, run_dir, name):
