@@ -129,7 +129,7 @@ def write_parameters(sources, path, corner):
 def part_figures(path, vdd, vpp):
     data = columns(path, {"in": "v(in)", "out": "v(out)", "vpp": "v(vpp)", "gp6": "v(xdut.gp6)", "ivpp": "i(vvpp)"})
     time = data["time"]
-    drive = fit.difference(data["vpp"], data["gp6"])
+    drive = wf.difference(data["vpp"], data["gp6"])
     rising, falling = [], []
     for rise in CYCLE_RISES[1:]:
         fall = rise + PERIOD / 2
@@ -145,7 +145,7 @@ def part_figures(path, vdd, vpp):
         "drive_v": wf.value_at(time, drive, CYCLE_RISES[2] + DRIVE_AFTER),
         "overhead_pc": (charge - CLOAD * vpp) / PC,
         "droop_mv_ms": droop * 1000 * MS,
-        "drop_mv": 1000 * wf.value_at(time, fit.difference(data["vpp"], data["out"]), stop),
+        "drop_mv": 1000 * wf.value_at(time, wf.difference(data["vpp"], data["out"]), stop),
     }
 
 

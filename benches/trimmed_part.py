@@ -61,10 +61,6 @@ def load(path):
     return probes(wf.read_wrdata(path))
 
 
-def difference(a, b):
-    return [x - y for x, y in zip(a, b)]
-
-
 def edge_figures(data, vdd, vpp):
     time = data["time"]
     rising, falling, edges_ok = [], [], 0
@@ -155,7 +151,7 @@ def integration_figures(raw, vpp):
 
 def measure(data, raw, transistors, vdd, vpp):
     time = data["time"]
-    stress = difference(data["vpp"], data["gp6"])
+    stress = wf.difference(data["vpp"], data["gp6"])
     figures = {}
 
     tpd_rise, tpd_fall, edges_ok = edge_figures(data, vdd, vpp)
@@ -169,7 +165,7 @@ def measure(data, raw, transistors, vdd, vpp):
     figures["overhead_pct"] = 100 * (charge - CLOAD * vpp) / (CLOAD * vpp)
 
     figures["vgs_low_v"] = gate_drive_low(data, stress)
-    figures["drop_mv"] = 1000 * wf.value_at(time, difference(data["vpp"], data["out"]), MEASURE_STOP)
+    figures["drop_mv"] = 1000 * wf.value_at(time, wf.difference(data["vpp"], data["out"]), MEASURE_STOP)
     figures["stress_v"] = wf.maximum(time, stress, CYCLE_RISES[0], MEASURE_STOP)
 
     bbm_fall, bbm_rise = break_before_make(data, stress)
@@ -181,7 +177,7 @@ def measure(data, raw, transistors, vdd, vpp):
     (gate, _), (drain, _) = devices.maxima(raw, transistors)
     figures["device_vgs_max_v"] = gate
     figures["device_vds_max_v"] = drain
-    figures["m5_vgs_max_v"] = max(difference(data["vpp"], data["gp4"]))
+    figures["m5_vgs_max_v"] = max(wf.difference(data["vpp"], data["gp4"]))
     return figures
 
 

@@ -115,3 +115,7 @@ def test_a_window_outside_the_run_or_within_one_step_fails(start, stop):
     time, values = ringing()
     with pytest.raises(wf.MeasureError):
         wf.step_integral(time, values, start, stop)
+
+
+def test_difference_is_taken_point_by_point_in_order():
+    assert wf.difference([9.0, 8.5, 7.0], [5.5, 6.0, 7.5]) == [3.5, 2.5, -0.5]

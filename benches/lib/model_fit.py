@@ -42,10 +42,6 @@ class FitError(Exception):
     pass
 
 
-def difference(a, b):
-    return [x - y for x, y in zip(a, b)]
-
-
 def front_timing(data, vdd):
     """Delays of the translator and the dead-time block from the input pin's 50% crossing."""
     time = data["time"]
@@ -80,7 +76,7 @@ def sequence(data, pon_rise, pon_fall):
     time = data["time"]
     vpp = wf.value_at(time, data["vpp"], pon_rise)
     vddl_half = wf.value_at(time, data["vddl"], pon_rise) / 2
-    drive = difference(data["vpp"], data["gp6"])
+    drive = wf.difference(data["vpp"], data["gp6"])
 
     up = wf.crossing(time, data["pon"], vddl_half, "rise", pon_rise - 5 * NS, pon_fall)
     vgn2_up = wf.crossing(time, data["vgn2"], vddl_half, "rise", up, pon_fall)

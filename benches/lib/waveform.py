@@ -105,6 +105,10 @@ def integral(time, values, start, stop):
     return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
 
 
+def difference(a, b):
+    return [x - y for x, y in zip(a, b)]
+
+
 def nearest_point(time, moment):
     if moment < time[0] or moment > time[-1]:
         raise MeasureError(f"{moment:g} s lies outside the run")
