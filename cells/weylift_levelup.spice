@@ -1,4 +1,4 @@
-.subckt weylift_levelup VGN1 KICK HOLD LINE_BASE LINE_TRIM0 LINE_TRIM1 LINE_TRIM2 LINE_METER METER GP6 VPP VDDL VSS c1_side=27
+.subckt weylift_levelup VGN1 KICK HOLD LINE_BASE LINE_TRIM0 LINE_TRIM1 LINE_TRIM2 GP6 VPP VDDL VSS c1_side=27
 
 * restore path
 * The cascode is also the limiter, about 250 uA at tt, so M4 stays under 4.5 V gate-source. Its channel is kept small, because the restore node refills through it from gp4 after VGN1 and would draw gp4 down again after the kick.
@@ -31,8 +31,12 @@ xm5_15 GP6 gp4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 
 * kick
 * The end of the rising VGN1 lifts gp4 to VPP through this capacitor, so M5 is off before the legs start; nothing on the VPP side can, since gp6 is still at VPP and the release is off.
-* top plate on gp4, so the bottom plate's substrate capacitance loads the driven KICK
-xkick gp4 KICK sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* Two stacked units in series keep each under the 5.0 V MIM rating, since gp4 stands up to 6.2 V above KICK after a falling edge at the fast corner. Each is twice the single unit's area, so the series pair gives the single unit's 250 fF.
+* upper unit's top plate on gp4, so the lower unit's substrate capacitance loads the driven KICK
+xkick_upper gp4 kick_middle sky130_fd_pr__cap_mim_m3_2 w=15.5 l=15.5
+xkick_lower kick_middle KICK sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* The plates between the units have no other DC path. A minimum diffusion diode to VSS defines them in the operating point and leaks femtoamps, far below the series pair's own division.
+dkick_middle VSS kick_middle sky130_fd_pr__diode_pw2nd_11v0 area=0.2025 pj=1.8
 
 * leakage keeper
 * In the OUT-high state a pmos mirror returns three times the leakage of ten disabled leg units to gp6, 30 units against the 23 legs that take from it, so a long hold ends with M6 weakening and never with more stress. An off pmos alone cannot do it, since nmos and pmos leakage part by a factor of 100 between the sf and fs corners.
@@ -174,9 +178,5 @@ xlimit_trim2_2 leg_trim2_2 LINE_TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l
 xcascode_trim2_3 GP6 VDDL leg_trim2_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlimit_trim2_3 leg_trim2_3 LINE_TRIM2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* charge meter
-* a leg unit whose line has the same edges as the legs' lines discharges the meter capacitor, so the charge that each unit removes is the capacitor's swing to the one-shot's trip, whatever its current
-xcascode_meter METER VDDL leg_meter VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlimit_meter leg_meter LINE_METER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmeter_cap METER VSS sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+* The meter's replica unit is in the pulse generator now, and the drawn row keeps a dummy unit in its place.
 .ends
