@@ -16,9 +16,12 @@ space = $(empty) $(empty)
 SAFE_C1_SIDES = 12.75,18.09,22.2,27,28.71
 SAFE_START_LENGTHS = 2,4,7,10,13
 GP6_STEP_AT = --at vpp=6,7.5,9 --at vddl=4.5,5.0,5.5 --at temp=0,27,70
+# the second channel's offset in ns, across a whole VGN2 and the meter's reset at the slow corners
+OFFSETS = $(subst $(space),$(comma),$(shell seq 0 36))
+OFFSETS_RUN = signoff sim benches/offsets.toml offset_sweep --corner tt,slow,fast,slow_hot --at vpp=9 --at offset=$(OFFSETS) --samples 0 -j $(JOBS) --out build/offsets
 SAFE_REGION_RUN = signoff sim benches/safe_region.toml safe_region --corner tt,slow,fast --at vpp=6,9 --at c1_side=$(SAFE_C1_SIDES) --at start_length=$(SAFE_START_LENGTHS) --schematic --samples 0 -j $(JOBS) --out build/safe_region
 
-.PHONY: all deps signoff test sim flow logic long-hold crossings safe-region gp6-step model-parameters energy plots datasheet layout lock clean
+.PHONY: all deps signoff test sim flow logic long-hold crossings offsets safe-region gp6-step model-parameters energy plots datasheet layout lock clean
 
 all: signoff
 
@@ -55,6 +58,14 @@ crossings:
 	done; \
 	signoff sim signoff/weylift_crossings.toml trimmed_part tb_static --schematic --samples 0 -j $(JOBS) --out build/crossings/rows || status=1; \
 	$(PYTHON) doc/crossings.py || status=1; \
+	exit $$status
+
+offsets:
+	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
+	rm -rf build/offsets
+	start=$$(date +%s); status=0; \
+	$(OFFSETS_RUN) || status=1; \
+	$(PYTHON) doc/wait.py --offsets $(OFFSETS) --seconds $$(( $$(date +%s) - start )) --command "$(OFFSETS_RUN)" || status=1; \
 	exit $$status
 
 safe-region:

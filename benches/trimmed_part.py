@@ -13,6 +13,7 @@ from waveform import MeasureError
 
 DECK = ROOT / "benches" / "trimmed_part.sp"
 BLOCKS = ("weylift_levelup", "weylift_outpair")
+MIM_BLOCKS = ("weylift_levelup", "weylift_pulse")
 
 US = 1e-6
 NS = 1e-9
@@ -149,7 +150,7 @@ def integration_figures(raw, vpp):
     return figures
 
 
-def measure(data, raw, transistors, vdd, vpp):
+def measure(data, raw, elements, vdd, vpp):
     time = data["time"]
     stress = wf.difference(data["vpp"], data["gp6"])
     figures = {}
@@ -174,23 +175,27 @@ def measure(data, raw, transistors, vdd, vpp):
     figures["m5_charge_pc"] = m5_charge(data) / PC
 
     # device maxima over the measurement
-    (gate, _), (drain, _) = devices.maxima(raw, transistors)
+    gated = [device for device in elements if isinstance(device, devices.Transistor)]
+    plates = [device for device in elements if isinstance(device, devices.Capacitor)]
+    (gate, _), (drain, _) = devices.maxima(raw, gated)
     figures["device_vgs_max_v"] = gate
     figures["device_vds_max_v"] = drain
+    if plates:
+        figures["mim_v_max_v"] = devices.mim_maximum(raw, plates)[0]
     figures["m5_vgs_max_v"] = max(wf.difference(data["vpp"], data["gp4"]))
     return figures
 
 
 def trimmed(deck_path, name, run_dir, parameters=None):
     deck = Path(deck_path).read_text()
-    transistors = devices.transistors(ROOT / "cells", BLOCKS, deck)
-    saved = ".save " + " ".join(f"v({net})" for net in devices.nets(transistors))
+    elements = devices.transistors(ROOT / "cells", BLOCKS, deck) + devices.capacitors(ROOT / "cells", MIM_BLOCKS, deck)
+    saved = ".save " + " ".join(f"v({net})" for net in devices.nets(elements))
     trim, _ = production_trim.session(deck, run_dir, name, [saved], parameters)
-    return trim, transistors
+    return trim, elements
 
 
-def part_figures(trim, transistors, raw, vdd, vpp):
-    figures = measure(probes(raw), raw, transistors, vdd, vpp)
+def part_figures(trim, elements, raw, vdd, vpp):
+    figures = measure(probes(raw), raw, elements, vdd, vpp)
     figures["drop_pretrim_mv"] = trim.rows[0].drop_mv
     figures["code"] = trim.decision.code
     figures["sweep_stress_v"] = production_trim.sweep_stress(trim)
@@ -203,14 +208,14 @@ def main():
         run_dir = Path(setting("SIGNOFF_DIR"))
         vdd = float(setting("SIGNOFF_VDD"))
         vpp = float(setting("SIGNOFF_VPP"))
-        trim, transistors = trimmed(DECK, "trimmed_part", run_dir)
+        trim, elements = trimmed(DECK, "trimmed_part", run_dir)
         if trim.decision.reject:
             print(f"trimmed_part: no code gives {tester.LIMIT_MV:g} mV or less, the part is a reject", file=sys.stderr)
             print(f"code = {trim.decision.code}")
             print(f"drop_pretrim_mv = {trim.rows[0].drop_mv:.4g}")
             return 1
         raw = wf.read_wrdata(run_dir / "measure_wave.txt")
-        figures = part_figures(trim, transistors, raw, vdd, vpp)
+        figures = part_figures(trim, elements, raw, vdd, vpp)
         figures.update(integration_figures(raw, vpp))
     except (SimulationError, MeasureError, devices.DeviceError, tester.TableError, ValueError) as error:
         print(f"trimmed_part: {error}", file=sys.stderr)

@@ -179,3 +179,59 @@ def test_maxima_of_a_missing_net_fail():
     data = waveform({"vpp": [9.0] * 4, "gp6": [9.0] * 4, "out": [0.0] * 4})
     with pytest.raises(wf.MeasureError):
         devices.maxima(data, PAIR)
+
+
+# capacitors and a top with several channels
+
+QUAD = CASES / "quad"
+QUAD_DECK = "bench\nxdut in0 in1 out0 out1 vdd vddl vpp 0 weylift4\n.end\n"
+QUAD_COPIES = {"weylift_levelup": 2, "weylift_outpair": 2}
+
+
+def test_every_mim_with_its_plates():
+    found = devices.capacitors(QUAD, ("weylift_levelup", "weylift_pulse"), QUAD_DECK, "weylift4", QUAD_COPIES)
+    assert found == [
+        devices.Capacitor("xdut.xlevelup0.xc1a", "xdut.gp6_0", "vpp"),
+        devices.Capacitor("xdut.xlevelup0.xkick_upper", "xdut.xlevelup0.gp4", "xdut.xlevelup0.middle"),
+        devices.Capacitor("xdut.xlevelup1.xc1a", "xdut.gp6_1", "vpp"),
+        devices.Capacitor("xdut.xlevelup1.xkick_upper", "xdut.xlevelup1.gp4", "xdut.xlevelup1.middle"),
+        devices.Capacitor("xdut.xpulse.xmeter_cap", "xdut.meter", "0"),
+    ]
+
+
+def test_every_copy_of_a_block_is_walked():
+    found = devices.transistors(QUAD, BLOCKS, QUAD_DECK, "weylift4", QUAD_COPIES)
+    assert len(found) == 2 * len(EXPECTED)
+    assert Transistor("xdut.xoutpair1.xm6a", "out1", "xdut.gp6_1", "vpp", "vpp") in found
+
+
+def test_a_top_with_fewer_copies_than_expected_fails():
+    with pytest.raises(devices.DeviceError) as caught:
+        devices.transistors(QUAD, BLOCKS, QUAD_DECK, "weylift4", {"weylift_levelup": 4, "weylift_outpair": 4})
+    assert "2 times, not 4 times" in str(caught.value)
+
+
+def test_a_block_without_a_mim_fails():
+    with pytest.raises(devices.DeviceError) as caught:
+        devices.capacitors(QUAD, ("weylift_outpair",), QUAD_DECK, "weylift4", QUAD_COPIES)
+    assert "no MIM" in str(caught.value)
+
+
+PLATES = [devices.Capacitor("xkick_upper", "gp4", "middle"), devices.Capacitor("xmeter_cap", "meter", "0")]
+
+
+@pytest.mark.parametrize("order", [PLATES, PLATES[::-1]])
+def test_mim_maximum_in_either_order(order):
+    data = waveform({"gp4": [9.0, 9.0, 3.0, 9.0], "middle": [4.5, 6.0, 6.0, 4.8], "meter": [4.3, 1.7, 4.3, 4.3]})
+    assert devices.mim_maximum(data, order) == (pytest.approx(4.5), "xkick_upper")
+    # a plate below the other reads the same magnitude
+    data = waveform({"gp4": [9.0, 9.0, 3.0, 9.0], "middle": [4.5, 6.0, 7.9, 4.8], "meter": [4.3, 1.7, 4.3, 4.3]})
+    assert devices.mim_maximum(data, order) == (pytest.approx(4.9), "xkick_upper")
+    data = waveform({"gp4": [9.0, 9.0, 6.0, 9.0], "middle": [6.0, 6.0, 6.0, 6.0], "meter": [4.3, 1.7, 4.95, 4.3]})
+    assert devices.mim_maximum(data, order) == (pytest.approx(4.95), "xmeter_cap")
+
+
+def test_mim_maximum_of_a_missing_plate_fails():
+    data = waveform({"gp4": [9.0] * 4, "meter": [4.3] * 4})
+    with pytest.raises(wf.MeasureError):
+        devices.mim_maximum(data, PLATES)

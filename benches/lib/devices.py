@@ -3,6 +3,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]")
 PASSIVE = re.compile(r"sky130_fd_pr__(cap|res)_\w+")
 GROUND = "0"
 
@@ -28,6 +29,12 @@ class Transistor(NamedTuple):
     gate: str
     source: str
     bulk: str
+
+
+class Capacitor(NamedTuple):
+    name: str
+    top: str
+    bottom: str
 
 
 def statements(text, path):
@@ -92,14 +99,14 @@ def connections(ports, nets, where):
 
 
 def walk(cells, name, prefix, outside):
-    transistors = []
+    found = []
     subcircuit = cells[name]
     for statement in subcircuit.body:
         element = statement.fields[0]
         where = f"{statement.path}:{statement.line}"
 
-        # wire estimates and resistors carry no gate
-        if element[0] in "cr" and len(statement.fields) >= 4:
+        # wire estimates, resistors and diodes carry no gate and no rated plate
+        if element[0] in "crd" and len(statement.fields) >= 4:
             continue
         if element[0] != "x":
             raise DeviceError(f"{where}: cannot read the device line '{' '.join(statement.fields)}'")
@@ -109,15 +116,19 @@ def walk(cells, name, prefix, outside):
         if TRANSISTOR.fullmatch(model):
             if len(nets) != 4:
                 raise DeviceError(f"{where}: {label} has {len(nets)} terminals, not drain, gate, source and bulk")
-            transistors.append(Transistor(f"{prefix}.{label}", *probes))
+            found.append(Transistor(f"{prefix}.{label}", *probes))
+        elif MIM.fullmatch(model):
+            if len(nets) != 2:
+                raise DeviceError(f"{where}: {label} has {len(nets)} terminals, not two plates")
+            found.append(Capacitor(f"{prefix}.{label}", *probes))
         elif PASSIVE.fullmatch(model):
             continue
         elif model in cells:
             inner = connections(cells[model].ports, probes, where)
-            transistors += walk(cells, model, f"{prefix}.{label}", inner)
+            found += walk(cells, model, f"{prefix}.{label}", inner)
         else:
             raise DeviceError(f"{where}: {label} is a '{model}', which is neither a kit device nor a subcircuit here")
-    return transistors
+    return found
 
 
 def top_nets(deck_text, top_cell, top_ports):
@@ -129,7 +140,8 @@ def top_nets(deck_text, top_cell, top_ports):
     return label, connections(top_ports, nets, f"the deck's {label}")
 
 
-def transistors(cell_dir, blocks, deck_text, top_cell="weylift"):
+def elements(cell_dir, blocks, deck_text, top_cell="weylift", copies=None):
+    # copies gives how often the top places each block, once unless it says otherwise
     cell_dir = Path(cell_dir)
     top = subcircuits(cell_dir / f"{top_cell}.spice")
     if top_cell not in top:
@@ -138,17 +150,31 @@ def transistors(cell_dir, blocks, deck_text, top_cell="weylift"):
     found = []
     for block in blocks:
         placements = [statement for statement in top[top_cell].body if statement.fields[-1] == block]
-        if len(placements) != 1:
-            raise DeviceError(f"{top_cell} places {block} {len(placements)} times, not once")
-        inner, nets, _ = instance(placements[0])
-        probes = [bench_nets.get(net, GROUND if net == GROUND else f"{label}.{net}") for net in nets]
+        expected = (copies or {}).get(block, 1)
+        if len(placements) != expected:
+            raise DeviceError(f"{top_cell} places {block} {len(placements)} times, not {'once' if expected == 1 else f'{expected} times'}")
         cells = subcircuits(cell_dir / f"{block}.spice")
         if block not in cells:
             raise DeviceError(f"{cell_dir / block}.spice holds no subcircuit {block}")
-        outside = connections(cells[block].ports, probes, f"{top_cell}'s {inner}")
-        found += walk(cells, block, f"{label}.{inner}", outside)
+        for placement in placements:
+            inner, nets, _ = instance(placement)
+            probes = [bench_nets.get(net, GROUND if net == GROUND else f"{label}.{net}") for net in nets]
+            outside = connections(cells[block].ports, probes, f"{top_cell}'s {inner}")
+            found += walk(cells, block, f"{label}.{inner}", outside)
+    return found
+
+
+def transistors(cell_dir, blocks, deck_text, top_cell="weylift", copies=None):
+    found = [item for item in elements(cell_dir, blocks, deck_text, top_cell, copies) if isinstance(item, Transistor)]
     if not found:
         raise DeviceError(f"no transistor found in {', '.join(blocks)}")
+    return found
+
+
+def capacitors(cell_dir, blocks, deck_text, top_cell="weylift", copies=None):
+    found = [item for item in elements(cell_dir, blocks, deck_text, top_cell, copies) if isinstance(item, Capacitor)]
+    if not found:
+        raise DeviceError(f"no MIM capacitor found in {', '.join(blocks)}")
     return found
 
 
@@ -170,3 +196,17 @@ def maxima(data, transistors):
         if worst_drain is None or drain > worst_drain[0]:
             worst_drain = (drain, device.name)
     return worst_gate, worst_drain
+
+
+def mim_maximum(data, capacitors):
+    def voltage(net):
+        return data[net] if net != GROUND else [0.0] * len(data["time"])
+
+    worst = None
+    for capacitor in capacitors:
+        across = max(abs(top - bottom) for top, bottom in zip(voltage(capacitor.top), voltage(capacitor.bottom)))
+        if worst is None or across > worst[0]:
+            worst = (across, capacitor.name)
+    if worst is None:
+        raise DeviceError("no MIM capacitor to measure")
+    return worst
