@@ -129,7 +129,7 @@ class Configuration:
         label = results.configured_label(bench, self.configuration, extracted)
         if label:
             return label
-        return "extracted" if extracted else "schematic"
+        return results.extracted_label(self.configuration) if extracted else "schematic"
 
     def extracted(self):
         found = set()

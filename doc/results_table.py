@@ -6,7 +6,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIGURATIONS = ["weylift", "weylift_crossings", "weylift_core"]
+CONFIGURATIONS = ["weylift", "weylift_crossings", "weylift_core", "weylift4"]
 
 
 EXTRACTED = re.compile(r"^\* (\S+), extracted by ")
@@ -100,6 +100,14 @@ def configured_label(bench, configuration, extracted, figure=""):
     return None
 
 
+def extracted_label(configuration):
+    # runs that took the drawn cells from their layouts and the rest from schematics are core extracted
+    library = (configuration or {}).get("library", {})
+    cells = set(library.get("cells", []))
+    drawn = cells if "layout" in library else {item["name"] for item in (configuration or {}).get("cell", []) if "layout" in item}
+    return "core extracted" if cells - drawn else "extracted"
+
+
 def run_kinds(spec_folder, rows, kinds, configuration=None):
     result, extracted = {}, {}
     for row in rows:
@@ -108,7 +116,7 @@ def run_kinds(spec_folder, rows, kinds, configuration=None):
         if bench and bench not in extracted:
             extracted[bench] = extracted_cells(Path(spec_folder) / bench)
         if labelled and bench and extracted[bench]:
-            labelled = {"extracted"}
+            labelled = {extracted_label(configuration)}
         figure = row.get("figure", "").split(".", 1)[-1]
         label = configured_label(bench, configuration or {}, extracted.get(bench), figure) if bench else None
         result[row["name"]] = {label} if label else labelled

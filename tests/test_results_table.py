@@ -135,3 +135,12 @@ def test_a_model_bench_whose_runs_were_extracted_is_labelled_so():
 def test_a_model_bench_figure_of_the_part_alone_keeps_its_netlist_label():
     assert table.configured_label("model_blocks", CONFIGURATION, {"weylift_levelup"}, "part_drop_mv") is None
     assert table.configured_label("model_blocks", CONFIGURATION, {"weylift_levelup"}, "drop_error_mv") == "model against extracted core"
+
+
+def test_runs_with_schematic_blocks_beside_the_drawn_core_are_core_extracted():
+    rows = [{"name": "drop", "figure": "trimmed_part.drop_mv"}, {"name": "static", "figure": "tb_static.ivpp_low_na"}]
+    kinds = {"drop": {"schematic"}, "static": {"schematic"}}
+    configuration = dict(CONFIGURATION, library={"cells": ["weylift_channel", "weylift_levelup"], "schematic": "cells/{cell}.spice"})
+    assert table.run_kinds(CASES / "spec", rows, kinds, configuration) == {"drop": {"core extracted"}, "static": {"schematic"}}
+    every = {"cells": ["weylift_levelup"], "schematic": "cells/{cell}.spice", "layout": "build/layout/{cell}.gds"}
+    assert table.run_kinds(CASES / "spec", rows, kinds, {"library": every}) == {"drop": {"extracted"}, "static": {"schematic"}}
