@@ -7,6 +7,7 @@ PYTHON ?= python3
 JOBS ?= 3
 RUNS ?= build/signoff
 LAYOUT_CELLS = weylift_outpair weylift_levelup weylift_core
+LAYOUT_VIEWS = build/layout/weylift_levelup.gds build/layout/weylift_outpair.gds
 CROSSINGS = slow_hot slow_cold_high fast_cold fast_hot_low slow_passives_low fast_passives_high sf fs
 comma = ,
 empty =
@@ -25,7 +26,7 @@ SAFE_REGION_RUN = signoff sim benches/safe_region.toml safe_region --corner tt,s
 
 all: signoff
 
-signoff: deps
+signoff: deps $(LAYOUT_VIEWS)
 	signoff run $(CONFIG)
 
 deps:
@@ -34,7 +35,7 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-sim:
+sim: $(LAYOUT_VIEWS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 flow:
@@ -43,13 +44,13 @@ flow:
 logic:
 	$(PYTHON) benches/trim_logic.py
 
-long-hold:
+long-hold: $(LAYOUT_VIEWS)
 	signoff sim benches/long_hold.toml tb_long_hold --corner tt,slow,fast --at vpp=9,10 --samples 0 -j $(JOBS) --out build/long_hold/corners
 	signoff sim benches/long_hold_crossings.toml tb_long_hold --samples 0 -j $(JOBS) --out build/long_hold/crossings
 	$(PYTHON) doc/long_hold.py
 
 # tb_deadtime and tb_outpair use no {vdd}, which signoff refuses across corners of different VDD, so they run one crossing at a time
-crossings:
+crossings: $(LAYOUT_VIEWS)
 	rm -rf build/crossings
 	status=0; \
 	signoff sim signoff/weylift_crossings.toml tb_translator tb_oneshot tb_gp6_step --corner $(subst $(space),$(comma),$(CROSSINGS)) --schematic --samples 0 -j $(JOBS) --out build/crossings/blocks || status=1; \
@@ -77,7 +78,7 @@ safe-region:
 	exit $$status
 
 # tt, ss and ff come from the sign-off corners and sf and fs from the crossings, each with its own VDD and passives
-gp6-step:
+gp6-step: $(LAYOUT_VIEWS)
 	rm -rf build/gp6_step
 	status=0; \
 	signoff sim signoff/weylift.toml tb_gp6_step --corner tt,slow,fast $(GP6_STEP_AT) --schematic --samples 0 -j $(JOBS) --out build/gp6_step/signoff || status=1; \
@@ -86,7 +87,7 @@ gp6-step:
 	exit $$status
 
 # the committed parameter files come from model_check's fit at each sign-off corner, VPP 9 V
-model-parameters:
+model-parameters: $(LAYOUT_VIEWS)
 	rm -rf build/model_parameters
 	signoff sim signoff/weylift.toml model_check --corner tt,slow,fast --at vpp=9 --samples 0 -j $(JOBS) --out build/model_parameters
 	for corner in tt slow fast; do \
@@ -101,7 +102,7 @@ ENERGY_CHECK = signoff sim signoff/weylift.toml model_check --corner tt --at vpp
 ENERGY_BUILD = iverilog -g2012 -o build/energy/energy.vvp benches/energy.sv model/weylift.sv
 ENERGY_RUN = vvp -n build/energy/energy.vvp +parameters=FILE +vdd=VDD +vddl=VDDL +vpp=9 +code=CODE +seed=1 +mode=MODE +out=build/energy/CORNER/MODE.txt
 
-energy:
+energy: $(LAYOUT_VIEWS)
 	$(PYTHON) -m pip show matplotlib >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet matplotlib
 	rm -rf build/energy
 	mkdir -p build/energy
@@ -129,8 +130,11 @@ plots:
 datasheet:
 	$(PYTHON) doc/datasheet.py --runs $(RUNS)
 
-layout:
+# the script writes every view of the core in one run
+$(LAYOUT_VIEWS) &: $(wildcard layout/*.tcl) cells/weylift_levelup.spice cells/weylift_outpair.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/weylift_core.tcl </dev/null
+
+layout: $(LAYOUT_VIEWS)
 	for cell in $(LAYOUT_CELLS); do klayout -zz -r layout/picture.py -rd cell=$$cell || exit 1; done
 
 lock:

@@ -135,13 +135,16 @@ proc unit {parent x bottom w cascode_l limit_l} {
 }
 
 # tap ring of the kit's generator, with metal1 on its left and right sides only, so that wires cross its top and bottom
+# The generator's p+ tap of 0.29 um has less than the 0.84 um minimum of HVI alone, which Magic widens in the ring's own
+# cell but not where the devices' HVI joins it, and reports as a parent and child that disagree. A tap of 0.49 um is
+# wide enough alone.
 proc ring {parent instance well x1 y1 x2 y2} {
     load ${parent}_$instance
     box values 0 0 0 0
     if {$well eq "nwell"} {
         set types {plus_diff_type mvnsd plus_contact_type mvnsc sub_type nwell guard_sub_surround 0.33}
     } else {
-        set types {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}
+        set types {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub diff_surround 0.16}
     }
     tech unlock *
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sky130::ruleset $types {viagl 100 viagr 100}]
@@ -228,10 +231,11 @@ proc tag {net x y layer} {
     label $net c $layer
 }
 
-# MIM unit placed by the centre of its capacitor layer, which the generator draws 0.73 um left of the cell's origin
-proc mim {parent cell side x y} {
-    part $cell cap_mim_m3_1 [dict create w $side l $side]
-    put $parent $cell [expr {$x + 0.73}] $y
+# MIM unit placed by the centre of its capacitor layer, which the generator draws left of the cell's origin by half the
+# reach of its bottom plate contact
+proc mim {parent cell type side x y} {
+    part $cell $type [dict create w $side l $side]
+    put $parent $cell [expr {$x + [dict get {cap_mim_m3_1 0.73 cap_mim_m3_2 1.345} $type]}] $y
 }
 
 proc draw_weylift_outpair {} {
@@ -325,18 +329,18 @@ proc draw_weylift_levelup {} {
     set reference_l 2
     set references 16
     set c1_side 27
-    set meter_side 10.2
-    set kick_side 11
+    set kick_side 15.5
 
     # leg, keeper and match units
     # Two rows of one orientation with a dummy unit at each end. The lower row holds the ten keeper units between
-    # legs, around the meter's replica, the upper one the fifteen match units among the other legs, under the rest of
-    # gp4. The match units stay left of GP6's second trunk and of the keeper mirror, so that neither trunk crosses gp4.
+    # legs, around a dummy unit in the middle, the upper one the fifteen match units among the other legs, under the
+    # rest of gp4. The match units stay left of GP6's second trunk and of the keeper mirror, so that neither trunk
+    # crosses gp4.
     set pitch 4.4
-    set row_a {dummy base keeper trim2 keeper base trim1 keeper base keeper base base keeper meter keeper trim0 base keeper base keeper trim1 base keeper trim2 keeper base dummy}
+    set row_a {dummy base keeper trim2 keeper base trim1 keeper base keeper base base keeper dummy keeper trim0 base keeper base keeper trim1 base keeper trim2 keeper base dummy}
     set row_b {dummy base trim2 match match match match match match match match match match match match match match match trim2 base base base base base base dummy}
-    set drain_net {base GP6 trim0 GP6 trim1 GP6 trim2 GP6 meter METER match gp4 keeper keep dummy VSS}
-    set line_net {base LINE_BASE trim0 LINE_TRIM0 trim1 LINE_TRIM1 trim2 LINE_TRIM2 meter LINE_METER match VSS keeper VSS dummy VSS}
+    set drain_net {base GP6 trim0 GP6 trim1 GP6 trim2 GP6 match gp4 keeper keep dummy VSS}
+    set line_net {base LINE_BASE trim0 LINE_TRIM0 trim1 LINE_TRIM1 trim2 LINE_TRIM2 match VSS keeper VSS dummy VSS}
     # Every row's outer contact columns sit 1.145 um inside its ring's centre line.
     set units_x2 [expr {1.145 + ([llength $row_a] - 1) * $pitch + $cascode_l + $limit_l + 0.58 + 1.145}]
     set count {base 0 trim1 0 trim2 0 match 0 keeper 0}
@@ -357,13 +361,11 @@ proc draw_weylift_levelup {} {
             dict set spans gp4 [list [expr {$from - 0.2}] [expr {$to + 0.2}]]
             set nets {GP6 VSS gp4}
         } else {
-            set from [expr {1.145 + [lsearch $row meter] * $pitch}]
-            dict set spans METER [list [expr {$from - 0.2}] [expr {$units_x2 - 0.6}]]
             set keepers [lsearch -all $row keeper]
             set from [expr {1.145 + [lindex $keepers 0] * $pitch}]
             set to [expr {1.145 + [lindex $keepers end] * $pitch}]
             dict set spans keep [list [expr {$from - 0.2}] [expr {$to + 0.2}]]
-            set nets {METER VSS GP6 VSS keep}
+            set nets {GP6 VSS keep}
         }
         lassign [stack 0 $units_x2 VSS $edge $nets $spans] below edge
         set bottom [expr {$edge - 0.2}]
@@ -389,24 +391,13 @@ proc draw_weylift_levelup {} {
                         set inner ${kind}_[dict get $count $kind]
                         dict incr count $kind
                     }
-                    default {
-                        set inner leg_$kind
+                    trim0 {
+                        set inner leg_trim0
                     }
                 }
                 name $inner [dict get $u inner] [dict get $u middle]
             }
             set x [expr {$x + $pitch}]
-        }
-        # the meter capacitor's bottom plate takes the VSS band just above METER
-        if {"meter" in $row} {
-            set meter_band [dict get $below METER]
-            foreach wire $wires {
-                lassign $wire net - - y h
-                if {$net eq "VSS" && $y > [lindex $meter_band 0]} {
-                    set meter_vss [list $y $h]
-                    break
-                }
-            }
         }
     }
     set units_y2 [expr {$edge + 0.2}]
@@ -445,8 +436,8 @@ proc draw_weylift_levelup {} {
     tap $switch [dict get $hold contact] [dict get $above HOLD]
     tap $cascode [dict get $hold contact] [dict get $above VDDL]
     name hold_drain $inner [dict get $hold middle]
-    tag hold_source $source [lindex [dict get $below hold_source] 0] metal2
-    tag gp4 $drain [lindex [dict get $below gp4] 0] metal2
+    tag hold_source [expr {$source - 0.5}] [lindex [dict get $below hold_source] 0] metal2
+    tag gp4 [expr {$drain + 0.5}] [lindex [dict get $below gp4] 0] metal2
     tap [lindex [dict get $m1 columns] 0] [dict get $m1 middle] [dict get $below VSS]
     tap [dict get $m1 gates] [dict get $m1 contact] [dict get $above VGN1]
     lassign [dict get $restore columns] inner drain
@@ -524,7 +515,7 @@ proc draw_weylift_levelup {} {
                 tap $source [dict get $d middle] [dict get $below VPP]
                 tap $x [dict get $d contact] [dict get $above keep]
                 if {$kind eq "keeper_diode"} {
-                    tag keep $drain [lindex [dict get $below keep] 0] metal2
+                    tag keep [expr {$drain + 0.5}] [lindex [dict get $below keep] 0] metal2
                 }
             }
         }
@@ -543,7 +534,7 @@ proc draw_weylift_levelup {} {
     set plate_y [expr {$level + 3 + 0.2 + $c1_side / 2.0}]
     set x [expr {0.2 + $c1_side / 2.0}]
     foreach c1 {c1a c1b c1c} {
-        mim $cell ${cell}_c1 $c1_side $x $plate_y
+        mim $cell ${cell}_c1 cap_mim_m3_1 $c1_side $x $plate_y
         rect metal4 [expr {$x - 2}] [expr {$bar - 0.8}] [expr {$x + 2}] [expr {$plate_y - $c1_side / 2.0 + 1}]
         lappend c1_x $x
         set x [expr {$x + $c1_side + 1.86 + 1.5}]
@@ -552,34 +543,43 @@ proc draw_weylift_levelup {} {
     rect metal3 [expr {[lindex $c1_x 0] - $c1_side / 2.0}] [expr {$plate_y - $c1_side / 2.0 - 0.2}] \
         [expr {[lindex $c1_x end] + $c1_side / 2.0}] [expr {$plate_y - $c1_side / 2.0 + 2}]
 
-    # kick capacitor beside C1, its top plate on gp4 from below
+    # kick capacitor beside C1, two units in series on one footprint
+    # The upper unit's metal4 bottom plate lies on the lower unit's top plate, which makes kick_middle, and would cover
+    # the contact that the generator gives the lower unit's bottom plate. That contact's metal4 is erased, and KICK is
+    # taken from the lower unit's metal3 beside it.
     set kick_x [expr {$x - $c1_side / 2.0 + $kick_side / 2.0}]
     set kick_y [expr {$level + 3 + 0.2 + $kick_side / 2.0}]
-    mim $cell ${cell}_kick $kick_side $kick_x $kick_y
-    rect metal4 [expr {$kick_x - 1.5}] [expr {$bar - 0.5}] [expr {$kick_x + 1.5}] [expr {$kick_y - $kick_side / 2.0 + 1}]
+    mim $cell ${cell}_kick_lower cap_mim_m3_1 $kick_side $kick_x $kick_y
+    load ${cell}_kick_lower
+    set capacitor_edge [expr {$kick_side / 2.0 - 0.73}]
+    box values ${capacitor_edge}um -${kick_side}um [expr {$capacitor_edge + 3}]um ${kick_side}um
+    erase metal4
+    mim $cell ${cell}_kick_upper cap_mim_m3_2 $kick_side $kick_x $kick_y
     set kick_stub [expr {$kick_x + $kick_side / 2.0 + 1.66}]
-    rect metal3 [expr {$kick_stub - 0.5}] [expr {$kick_y - 1}] [expr {$kick_stub + 1.5}] [expr {$kick_y + 1}]
+    set kick_stub_y [expr {$kick_y + $kick_side / 4.0}]
+    rect metal3 [expr {$kick_stub - 0.5}] [expr {$kick_stub_y - 1}] [expr {$kick_stub + 1.5}] [expr {$kick_stub_y + 1}]
 
-    # meter capacitor beside the units, at the height of the METER band, its bottom plate on the VSS band above it
-    lassign $meter_band meter_y
-    # the bottom plate keeps 1.34 um from other metal3
-    set via_x [expr {$units_x2 + 1.2}]
-    set meter_x [expr {$via_x + 0.4 + 1.5 + 0.2 + $meter_side / 2.0}]
-    mim $cell ${cell}_meter $meter_side $meter_x $meter_y
-    rect metal2 [expr {$units_x2 - 1}] [expr {$meter_y - 0.4}] [expr {$via_x + 0.4}] [expr {$meter_y + 0.4}]
-    via2 $via_x [expr {$meter_y - 0.3}] [expr {$meter_y + 0.3}]
-    rect metal3 [expr {$via_x - 0.4}] [expr {$meter_y - 0.4}] [expr {$via_x + 0.4}] [expr {$meter_y + 0.4}]
-    via3 $via_x $meter_y
-    rect metal4 [expr {$via_x - 0.4}] [expr {$meter_y - 0.8}] [expr {$meter_x - $meter_side / 2.0 + 1}] [expr {$meter_y + 0.8}]
-    lassign $meter_vss vss_y vss_h
-    set contact_x [expr {$meter_x + $meter_side / 2.0 + 0.83}]
-    rect metal2 $units_x2 [expr {$vss_y - $vss_h / 2.0}] [expr {$contact_x + 0.5}] [expr {$vss_y + $vss_h / 2.0}]
-    via2 $contact_x [expr {$vss_y - $vss_h / 2.0 + 0.1}] [expr {$vss_y + $vss_h / 2.0 - 0.1}]
+    # gp4 on the upper unit's metal5 top plate, from its metal4 bar below the capacitors
+    rect via4 [expr {$kick_x - 0.59}] [expr {$bar - 0.59}] [expr {$kick_x + 0.59}] [expr {$bar + 0.59}]
+    rect metal5 [expr {$kick_x - 0.8}] [expr {$bar - 0.8}] [expr {$kick_x + 0.8}] [expr {$kick_y - $kick_side / 2.0 + 1}]
+
+    # kick_middle down to its diode from the upper unit's bottom plate, 0.5 um clear of the lower unit's metal3
+    set middle_x [expr {$kick_stub + 0.9}]
+    set middle_y [expr {$kick_y - $kick_side / 4.0}]
+    part ${cell}_kick_diode diode_pw2nd_11v0 {w 0.45 l 0.45}
+    put $cell ${cell}_kick_diode $middle_x $middle_y
+    via1 $middle_x [expr {$middle_y - 0.13}] [expr {$middle_y + 0.13}]
+    rect metal2 [expr {$middle_x - 0.4}] [expr {$middle_y - 0.4}] [expr {$middle_x + 0.4}] [expr {$middle_y + 0.4}]
+    via2 $middle_x [expr {$middle_y - 0.3}] [expr {$middle_y + 0.3}]
+    rect metal3 [expr {$middle_x - 0.4}] [expr {$middle_y - 0.4}] [expr {$middle_x + 0.4}] [expr {$middle_y + 0.4}]
+    via3 $middle_x $middle_y
+    rect metal4 [expr {$kick_stub - 1.1}] [expr {$kick_y - 0.3}] [expr {$kick_stub - 0.5}] [expr {$kick_y + 0.3}]
+    label kick_middle c metal4
 
     # metal3 trunks, those of the left half through the units and the hold row, those of the right half through the
     # units, M5 and C1, and keep's from the keeper units to the mirror
     set pins {}
-    foreach {net x} {VSS 3 VDDL 5 VGN1 9 HOLD 11 LINE_BASE 13 LINE_TRIM0 15 LINE_TRIM1 17 LINE_TRIM2 19 LINE_METER 21} {
+    foreach {net x} {VSS 3 VDDL 5 VGN1 9 HOLD 11 LINE_BASE 13 LINE_TRIM0 15 LINE_TRIM1 17 LINE_TRIM2 19} {
         dict set pins $net [list $x [trunk $net $x]]
     }
     trunk gp4 [expr {($hold_x2 + $x1) / 2.0}]
@@ -597,12 +597,11 @@ proc draw_weylift_levelup {} {
     trunk keep $keep_trunk
     dict set pins GP6 [list [expr {$x1 + 10}] $gp6_y]
     dict set pins VPP [list [expr {$x1 + 16}] $vpp_y]
-    dict set pins KICK [list [expr {$kick_stub + 1}] $kick_y]
-    dict set pins METER [list $via_x $meter_y]
+    dict set pins KICK [list [expr {$kick_stub + 1}] $kick_stub_y]
 
     # ports
     set index 1
-    foreach net {VGN1 KICK HOLD LINE_BASE LINE_TRIM0 LINE_TRIM1 LINE_TRIM2 LINE_METER METER GP6 VPP VDDL VSS} {
+    foreach net {VGN1 KICK HOLD LINE_BASE LINE_TRIM0 LINE_TRIM1 LINE_TRIM2 GP6 VPP VDDL VSS} {
         lassign [dict get $pins $net] x y
         pin $net $index $x $y
         incr index
@@ -623,11 +622,15 @@ proc draw_weylift_core {} {
     getcell weylift_outpair child 0 0
 }
 
+# Only the drawn cells are written, since Magic's empty start-up cell has no name to write.
 proc write_views {cell} {
     load $cell
     select top cell
-    writeall force
+    writeall force $cell {*}[cellname list children $cell]
     gds write $cell
+    if {[feedback count] > 0} {
+        error "$cell has [feedback count] feedback entries after its GDS write"
+    }
 }
 
 # Magic ends a script that fails with status 0, so any error is caught here and ends it with status 1.
