@@ -235,3 +235,10 @@ def test_mim_maximum_of_a_missing_plate_fails():
     data = waveform({"gp4": [9.0] * 4, "meter": [4.3] * 4})
     with pytest.raises(wf.MeasureError):
         devices.mim_maximum(data, PLATES)
+
+
+def test_a_placement_continued_on_the_next_line_is_read():
+    deck = "bench\nxdut in0 in1\n+ out0 out1 vdd vddl vpp 0 weylift4\n.end\n"
+    assert devices.transistors(QUAD, BLOCKS, deck, "weylift4", QUAD_COPIES) == devices.transistors(QUAD, BLOCKS, QUAD_DECK, "weylift4", QUAD_COPIES)
+    deck = "bench\nxdut in0 in1\n+out0 out1 vdd vddl vpp 0 weylift4\n.end\n"
+    assert devices.transistors(QUAD, BLOCKS, deck, "weylift4", QUAD_COPIES) == devices.transistors(QUAD, BLOCKS, QUAD_DECK, "weylift4", QUAD_COPIES)

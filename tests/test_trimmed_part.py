@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import trimmed_part as bench
 import waveform as wf
-from devices import Transistor
+from devices import Capacitor, Transistor
 from production_trim import Row, Trim
 from simulation import SimulationError
 from waveform import MeasureError
@@ -233,6 +233,20 @@ def test_m5_charge_counts_sixteen_units():
     assert figures["m5_charge_pc"] == pytest.approx(2.0, rel=1e-6)
 
 
+PLATES = [Capacitor("xdut.xlevelup.xc1a", "xdut.gp6", "vpp")]
+
+
+def test_mim_maximum_is_the_plates_difference():
+    # C1 sits from gp6 to VPP, and the plates are read over the whole record, the 6 V step at 15 us included
+    figures = measured(part(), PAIR + PLATES)
+    assert figures["mim_v_max_v"] == pytest.approx(6.0, rel=1e-6)
+    assert figures["device_vgs_max_v"] == pytest.approx(KNOWN["device_vgs_max_v"], rel=1e-6)
+
+
+def test_no_mim_figure_without_plates():
+    assert "mim_v_max_v" not in measured(part())
+
+
 def test_device_maxima_cover_the_list_given():
     figures = measured(part(), PAIR[1:])
     assert figures["device_vgs_max_v"] == pytest.approx(VDDL)
@@ -345,6 +359,7 @@ def signoff(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_VPP", str(VPP))
     monkeypatch.setattr(bench.devices, "transistors", lambda cells, blocks, deck: PAIR)
+    monkeypatch.setattr(bench.devices, "capacitors", lambda cells, blocks, deck: PLATES)
     return tmp_path
 
 
@@ -365,7 +380,10 @@ def test_bench_prints_every_figure(signoff, monkeypatch, capsys):
     monkeypatch.setattr(bench.production_trim, "session", fake_session(seen=seen))
     assert bench.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
-    assert list(printed) == list(KNOWN) + ["drop_pretrim_mv", "code", "sweep_stress_v", "table_stress_v"] + list(INTEGRATION)
+    known = list(KNOWN)
+    known.insert(known.index("device_vds_max_v") + 1, "mim_v_max_v")
+    assert list(printed) == known + ["drop_pretrim_mv", "code", "sweep_stress_v", "table_stress_v"] + list(INTEGRATION)
+    assert float(printed["mim_v_max_v"]) == pytest.approx(6.0, rel=1e-6)
     assert float(printed["vpp_rise_pc"]) == pytest.approx(207.0, rel=1e-5)
     assert float(printed["overhead_pct"]) == pytest.approx(15.0, rel=1e-5)
     assert (printed["code"], float(printed["drop_pretrim_mv"])) == ("1", pytest.approx(151.7))

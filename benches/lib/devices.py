@@ -132,7 +132,14 @@ def walk(cells, name, prefix, outside):
 
 
 def top_nets(deck_text, top_cell, top_ports):
-    lines = [fields for fields in (line.lower().split() for line in deck_text.split("\n")) if fields]
+    lines = []
+    for fields in (line.lower().split() for line in deck_text.split("\n")):
+        if fields and fields[0] == "+" and lines:
+            lines[-1] += fields[1:]
+        elif fields and fields[0].startswith("+") and lines:
+            lines[-1] += [fields[0][1:], *fields[1:]]
+        elif fields:
+            lines.append(fields)
     placed = [fields for fields in lines if fields[0].startswith("x") and fields[-1] == top_cell]
     if len(placed) != 1:
         raise DeviceError(f"the deck places {top_cell} {len(placed)} times, not once")
