@@ -14,10 +14,11 @@ xtrim2 TRIM2 trimh2 trimb2 VDD VDDL VSS weylift_translator
 
 * sequencing
 xdeadtime inh inhb vgn1 pon gn3 VDDL VSS weylift_deadtime
-xoneshot pon trimh0 trimh1 trimh2 meter vgn1 vgn2 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter VDD VDDL VSS weylift_oneshot start_length={start_length}
+xchannel pon trimh0 trimh1 trimh2 vgn2 ready vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 VDD VDDL VSS weylift_channel start_length={start_length}
+xpulse ready VSS VSS VSS vgn2 meter line_meter VDD VDDL VSS weylift_pulse
 
 * high side
-xlevelup vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter meter gp6 VPP VDDL VSS weylift_levelup c1_side={c1_side}
+xlevelup vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 gp6 VPP VDDL VSS weylift_levelup c1_side={c1_side}
 xoutpair gp6 gn3 OUT VPP VSS weylift_outpair
 
 * routing estimates between blocks
@@ -31,6 +32,8 @@ cwire_line_trim2 line_trim2 VSS 10f
 cwire_line_meter line_meter VSS 5f
 cwire_meter meter VSS 5f
 cwire_kick kick VSS 10f
+cwire_vgn2 vgn2 VSS 10f
+cwire_ready ready VSS 10f
 .ends
 
 xdut in trim0 trim1 trim2 out vdd vddl vpp 0 weylift

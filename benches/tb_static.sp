@@ -9,8 +9,9 @@ xtrim0 trim0 trimh0 trimb0 vdd vddl 0 weylift_translator
 xtrim1 trim1 trimh1 trimb1 vdd vddl 0 weylift_translator
 xtrim2 trim2 trimh2 trimb2 vdd vddl 0 weylift_translator
 xdeadtime inh inhb vgn1 pon gn3 vddl 0 weylift_deadtime
-xoneshot pon trimh0 trimh1 trimh2 meter vgn1 vgn2 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter vdd vddl 0 weylift_oneshot
-xlevelup vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter meter gp6 vpp_levelup vddl 0 weylift_levelup
+xchannel pon trimh0 trimh1 trimh2 vgn2 ready vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 vdd vddl 0 weylift_channel
+xpulse ready 0 0 0 vgn2 meter line_meter vdd vddl 0 weylift_pulse
+xlevelup vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 gp6 vpp_levelup vddl 0 weylift_levelup
 xoutpair gp6 gn3 out vpp_outpair 0 weylift_outpair
 cwire_pon pon 0 10f
 cwire_vgn1 vgn1 0 20f
@@ -22,6 +23,8 @@ cwire_line_trim2 line_trim2 0 10f
 cwire_line_meter line_meter 0 5f
 cwire_meter meter 0 5f
 cwire_kick kick 0 10f
+cwire_vgn2 vgn2 0 10f
+cwire_ready ready 0 10f
 
 * supplies ramp together from zero, so no run starts from an ambiguous operating point
 vvdd vdd 0 pwl(0 0 10u {vdd})

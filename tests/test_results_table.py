@@ -100,8 +100,8 @@ CONFIGURATION = {
     "cell": [{"name": "weylift_levelup", "layout": "build/layout/weylift_levelup.gds"}],
     "bench": [
         {"name": "trim_logic", "command": "python3 benches/trim_logic.py", "no_corners": "a logic bench"},
-        {"name": "model_check", "command": "python3 benches/model_check.py", "cell": ["weylift_oneshot", "weylift_levelup"]},
-        {"name": "model_blocks", "command": "python3 benches/model_blocks.py", "cell": "weylift_oneshot"},
+        {"name": "model_check", "command": "python3 benches/model_check.py", "cell": ["weylift_channel", "weylift_levelup"]},
+        {"name": "model_blocks", "command": "python3 benches/model_blocks.py", "cell": "weylift_channel"},
         {"name": "tb_static", "deck": "benches/tb_static.sp"},
     ],
 }

@@ -109,7 +109,7 @@ def test_deck_places_the_top_level_with_the_swept_parameters_only():
     placed = devices.statements(text[start:end], "safe_region.sp")
     expected = [list(statement.fields) for statement in top.body]
     for fields in expected:
-        if fields[-1] == "weylift_oneshot":
+        if fields[-1] == "weylift_channel":
             fields.append("start_length={start_length}")
         if fields[-1] == "weylift_levelup":
             fields.append("c1_side={c1_side}")

@@ -1,5 +1,6 @@
-level-up stage block bench, code 3, driven by the one-shot and loaded by the output pair
-.include cells/weylift_oneshot.spice
+level-up stage block bench, code 3, driven by the channel sequencer and the pulse generator and loaded by the output pair
+.include cells/weylift_channel.spice
+.include cells/weylift_pulse.spice
 
 * supplies ramp together from zero with PON low and M3 on
 vvdd vdd 0 pwl(0 0 10u {vdd})
@@ -20,10 +21,11 @@ vgn3 gn3_source 0 pwl(0 0 10u {vddl}
 + 29.98u {vddl} 29.982u 0 35.2u 0 35.202u {vddl})
 rgn3 gn3_source gn3 1k
 
-* one-shot at code 3, its trim enables as the trim translators hold them
-xoneshot pon vddl vddl 0 meter vgn1 vgn2 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter vdd vddl 0 weylift_oneshot
+* channel sequencer at code 3, its trim enables as the trim translators hold them, and the pulse generator
+xchannel pon vddl vddl 0 vgn2 ready vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 vdd vddl 0 weylift_channel
+xpulse ready 0 0 0 vgn2 meter line_meter vdd vddl 0 weylift_pulse
 
-xdut vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter meter gp6 vpp vddl 0 weylift_levelup
+xdut vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 gp6 vpp vddl 0 weylift_levelup
 xoutpair gp6 gn3 out vpp 0 weylift_outpair
 rload out load 2k
 cload load 0 20p

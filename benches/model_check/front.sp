@@ -10,7 +10,7 @@ xbuffer input 0 0 vdd vdd in sky130_fd_sc_hd__buf_2
 vinput input 0 pwl(0 0 12u 0 12.001u {vdd} 14u {vdd} 14.001u 0)
 xtranslator in inh inhb vdd vddl 0 weylift_translator
 
-* VGN1 stays low, which holds for every edge measured here, and PON carries the one-shot's input
+* VGN1 stays low, which holds for every edge measured here, and PON carries the channel sequencer's input
 rvgn1 vgn1 0 1k
 xdeadtime inh inhb vgn1 pon gn3 vddl 0 weylift_deadtime
 cload_pon pon 0 30f

@@ -1,4 +1,4 @@
-model fit, one-shot and level-up stage into the output pair, a rising and a falling sequence at each of two codes
+model fit, channel sequencer, pulse generator and level-up stage into the output pair, a rising and a falling sequence at each of two codes
 .param first_code=0 second_code=7
 
 vvdd vdd 0 pwl(0 0 10u {vdd})
@@ -25,8 +25,9 @@ rtrimh0 trimh0_source trimh0 1k
 rtrimh1 trimh1_source trimh1 1k
 rtrimh2 trimh2_source trimh2 1k
 
-xoneshot pon trimh0 trimh1 trimh2 meter vgn1 vgn2 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter vdd vddl 0 weylift_oneshot
-xlevelup vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter meter gp6 vpp vddl 0 weylift_levelup
+xchannel pon trimh0 trimh1 trimh2 vgn2 ready vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 vdd vddl 0 weylift_channel
+xpulse ready 0 0 0 vgn2 meter line_meter vdd vddl 0 weylift_pulse
+xlevelup vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 gp6 vpp vddl 0 weylift_levelup
 xoutpair gp6 gn3 out vpp 0 weylift_outpair
 rload out load 2k
 cload load 0 20p
@@ -42,6 +43,8 @@ cwire_line_trim2 line_trim2 0 10f
 cwire_line_meter line_meter 0 5f
 cwire_meter meter 0 5f
 cwire_kick kick 0 10f
+cwire_vgn2 vgn2 0 10f
+cwire_ready ready 0 10f
 
 .save v(pon) v(vgn2) v(gp6) v(out) v(load) v(vpp) v(vddl) i(vvpp)
 
