@@ -50,7 +50,7 @@ let offset_ns = (in1_up - in0_up)*1e9
 let vgn2_start_ns = (vgn2_first - in0_up)*1e9
 let vgn2_end_ns = (vgn2_first_end - in0_up)*1e9
 * the second channel's gp6 leaves VPP in the first VGN2 or waits for the next
-let served_second = 1 + (left > vgn2_first_end)
+let served_second = 1 + (left gt vgn2_first_end)
 echo "tpd_rise_first_ns = $&first_ns"
 echo "tpd_rise_second_ns = $&second_ns"
 echo "offset_ns = $&offset_ns"
