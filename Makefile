@@ -53,7 +53,7 @@ long-hold: $(LAYOUT_VIEWS)
 crossings: $(LAYOUT_VIEWS)
 	rm -rf build/crossings
 	status=0; \
-	signoff sim signoff/weylift_crossings.toml tb_translator tb_oneshot tb_gp6_step --corner $(subst $(space),$(comma),$(CROSSINGS)) --schematic --samples 0 -j $(JOBS) --out build/crossings/blocks || status=1; \
+	signoff sim signoff/weylift_crossings.toml tb_translator tb_channel tb_pulse tb_gp6_step --corner $(subst $(space),$(comma),$(CROSSINGS)) --schematic --samples 0 -j $(JOBS) --out build/crossings/blocks || status=1; \
 	for corner in $(CROSSINGS); do \
 	  signoff sim signoff/weylift_crossings.toml tb_deadtime tb_outpair --corner $$corner --schematic --samples 0 -j 2 --out build/crossings/$$corner || status=1; \
 	done; \

@@ -8,10 +8,12 @@ xtrim2 TRIM2 trimh2 trimb2 VDD VDDL VSS weylift_translator
 
 * sequencing
 xdeadtime inh inhb vgn1 pon gn3 VDDL VSS weylift_deadtime
-xoneshot pon trimh0 trimh1 trimh2 meter vgn1 vgn2 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter VDD VDDL VSS weylift_oneshot
+xchannel pon trimh0 trimh1 trimh2 vgn2 ready vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 VDD VDDL VSS weylift_channel
+* one channel, so the other three requests are held inactive
+xpulse ready VSS VSS VSS vgn2 meter line_meter VDD VDDL VSS weylift_pulse
 
 * high side
-xlevelup vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 line_meter meter gp6 VPP VDDL VSS weylift_levelup
+xlevelup vgn1 kick hold line_base line_trim0 line_trim1 line_trim2 gp6 VPP VDDL VSS weylift_levelup
 xoutpair gp6 gn3 OUT VPP VSS weylift_outpair
 
 * routing estimates between blocks
@@ -25,4 +27,6 @@ cwire_line_trim2 line_trim2 VSS 10f
 cwire_line_meter line_meter VSS 5f
 cwire_meter meter VSS 5f
 cwire_kick kick VSS 10f
+cwire_vgn2 vgn2 VSS 10f
+cwire_ready ready VSS 10f
 .ends

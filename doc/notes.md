@@ -127,3 +127,19 @@ With gp6 forced at 3.4 V below VPP, the net leakage into it fell from 45 pA at 0
 ## Static current after a long hold in the model
 
 The first energy record gave 405 nW at 1 Hz at the fast corner against 257 nW at 3 Hz. The model chose its static current from M6's gate drive, and a hold of half a second at the fast corner's droop takes the drive to zero, so the OUT-high half of each cycle was charged at the 54 nA of the OUT-low state. The model now takes the static current from the input's state, and the fast corner gives 254 nW at 1 Hz.
+
+## Stacked kick capacitor shorted to its middle plate
+
+The kit's cap_mim_m3_1 generator always brings its bottom plate up to a metal4 strip 1.16 um beyond the capacitor. Under the stacked cap_mim_m3_2, whose bottom plate is metal4 too, that strip shorted KICK to the middle plate. The layout script erases the strip and its vias in the lower unit's cell and takes KICK from the unit's metal3.
+
+## Thick-oxide marker at the tap rings
+
+Magic reported five problems at the left side of both unit rows, the right end of the lower row and both ends of the hold row. The kit's p+ ring tap is 0.29 um wide, narrower than the 0.84 um minimum of the thick-oxide marker, and Magic widens the marker inside the ring's own cell but not where the devices' marker merges with it. The p+ rings are now 0.49 um wide on the same centre line, and the script stops with an error if any feedback entry remains after the GDS is written.
+
+## Write of an unnamed cell
+
+The layout script saved every cell with `writeall force`, which also tried to save Magic's empty start-up cell and failed. The script now writes only the drawn cells.
+
+## A grant latch forced set moved gp6 with IN low
+
+tb_latch_start holds the ready and grant latches and VGN2 set in the operating point, with the supplies up and IN low. The first channel sequencer reset its grant latch from PON, but the line gates took the latch's node through a plain buffer, so with the latch held set the lines drove the legs, gp6 sat 9.06 V below VPP and OUT rose to 8.25 V against M3 at tt and VPP 9 V. PON now gates the grant's buffer too, and gp6 stays within 3 mV of VPP.
