@@ -51,7 +51,7 @@ cwire_vgn2 vgn2 0 10f
 cwire_ready ready 0 10f
 
 .control
-save v(pon) v(vgn1) v(vgn2) v(ready) v(hold) v(vddl) v(vdd) v(vpp) v(gp6) v(meter) v(kick) v(line_base) v(line_trim0) v(xpulse.trip) i(vdut_supply) i(vdut_vdd)
+save v(pon) v(vgn1) v(vgn2) v(ready) v(hold) v(vddl) v(vdd) v(vpp) v(gp6) v(meter) v(kick) v(line_base) v(line_trim0) v(xpulse.tripped) i(vdut_supply) i(vdut_vdd)
 tran 10p 10.1u 1.9u 100p
 
 meas tran supply find v(vddl) at=2u
@@ -119,8 +119,10 @@ let line_fall_ns = (line_fall_10 - line_fall_90)*1e9
 * meter and gp6
 * The replica unit takes the meter from VDDL to the trip, so the swing times the meter capacitor is the charge that each enabled unit removes from gp6.
 meas tran meter_start find v(meter) at=$&line_up
-meas tran trip_time when v(xpulse.trip)=$&half rise=1 td=2u
-meas tran meter_trip find v(meter) at=$&trip_time
+* the trip latch's output marks the trip, and the meter's lowest level its threshold
+meas tran trip_time when v(xpulse.tripped)=$&half rise=1 td=2u
+let trip_late = vgn2_down + 3e-9
+meas tran meter_trip min v(meter) from=$&vgn2_up to=$&trip_late
 let meter_swing_v = meter_start - meter_trip
 let trip_to_end_ns = (line_down - trip_time)*1e9
 meas tran gp6_start find v(gp6) at=$&line_up

@@ -59,7 +59,7 @@ cwire_line_trim0_1 line_trim0_1 0 5f
 cwire_line_trim1_1 line_trim1_1 0 5f
 
 .control
-save v(vddl) v(vdd) v(vpp) v(pon0) v(pon1) v(ready0) v(ready1) v(vgn2) v(meter) v(line_meter) v(xdut.trip) v(gp6_0) v(gp6_1)
+save v(vddl) v(vdd) v(vpp) v(pon0) v(pon1) v(ready0) v(ready1) v(vgn2) v(meter) v(line_meter) v(xdut.tripped) v(gp6_0) v(gp6_1)
 save v(line_base0) v(line_trim0_0) v(line_trim1_0) v(line_base1) v(line_trim0_1) v(line_trim1_1)
 save v(xchannel0.close_b) v(xchannel1.close_b) i(vdut_supply)
 tran 10p 5u 1.9u 100p
@@ -74,10 +74,12 @@ let line_half = logic/2
 meas tran up1 when v(vgn2)=$&half rise=1 td=2u
 meas tran down1 when v(vgn2)=$&half fall=1 td=2u
 let vgn2_width_ns = (down1 - up1)*1e9
-meas tran trip1 when v(xdut.trip)=$&half rise=1 td=2u
+* the trip latch's output marks the trip, and the meter's lowest level its threshold
+meas tran trip1 when v(xdut.tripped)=$&half rise=1 td=2u
 meas tran meter_line1 when v(line_meter)=$&line_start rise=1 td=2u
 meas tran meter_start1 find v(meter) at=$&meter_line1
-meas tran meter_trip find v(meter) at=$&trip1
+let trip1_late = down1 + 3e-9
+meas tran meter_trip min v(meter) from=$&up1 to=$&trip1_late
 let meter_swing_v = meter_start1 - meter_trip
 let meter_over_v = meter_start1 - supply
 meas tran close1_0 when v(xchannel0.close_b)=$&half fall=1 td=2u
