@@ -97,7 +97,7 @@ model-parameters: $(LAYOUT_VIEWS)
 	done
 
 # corner, VDD, VDDL, parameter file and the tester's code in the model_check run that made the file
-ENERGY_CORNERS = tt:1.8:5.0:model/parameters.txt:2 slow:1.62:4.5:model/parameters_slow.txt:3 fast:1.98:5.5:model/parameters_fast.txt:1
+ENERGY_CORNERS = tt:1.8:5.0:model/parameters.txt:4 slow:1.62:4.5:model/parameters_slow.txt:5 fast:1.98:5.5:model/parameters_fast.txt:3
 ENERGY_CHECK = signoff sim signoff/weylift.toml model_check --corner tt --at vpp=9 --samples 0 -j 1 --out build/energy/model_check
 ENERGY_BUILD = iverilog -g2012 -o build/energy/energy.vvp benches/energy.sv model/weylift.sv
 ENERGY_RUN = vvp -n build/energy/energy.vvp +parameters=FILE +vdd=VDD +vddl=VDDL +vpp=9 +code=CODE +seed=1 +mode=MODE +out=build/energy/CORNER/MODE.txt

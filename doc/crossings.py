@@ -17,9 +17,9 @@ RUNS = ROOT / "build" / "crossings"
 RECORD = ROOT / "doc" / "crossings.md"
 
 # benches that use no {vdd} run one crossing at a time, each in a folder of its own
-ACROSS = ("tb_translator", "tb_oneshot", "tb_gp6_step")
+ACROSS = ("tb_translator", "tb_channel", "tb_pulse", "tb_gp6_step")
 ALONE = ("tb_deadtime", "tb_outpair")
-BENCHES = ("tb_translator", "tb_deadtime", "tb_oneshot", "tb_gp6_step", "tb_outpair")
+BENCHES = ("tb_translator", "tb_deadtime", "tb_channel", "tb_pulse", "tb_gp6_step", "tb_outpair")
 ROW_BENCHES = ("trimmed_part", "tb_static")
 
 # levels of the drawn core's function rows: gp6 2.5 V below VPP after a rising sequence, within 0.4 V after a falling one
@@ -97,11 +97,26 @@ def checks(bench, figures, vddl):
             ("PON waits for VGN1 low and then holds", flag(figures, "pon_blocked_ok", 1) and flag(figures, "pon_held_ok", 1)),
             ("short pulses leave a valid state", flag(figures, "short_pulses_ok", 1)),
         ]
-    if bench == "tb_oneshot":
+    if bench == "tb_channel":
         return [
             ("VGN1 on both edges, VGN2 after it", measured(figures, "tau1_rise_ns", "tau1_fall_ns", "tau2_ns", "min_tau1_ns") and flag(figures, "overlap_ns", 0)),
-            ("VGN2 cut by a falling PON", flag(figures, "vgn2_cut_ok", 1) and flag(figures, "vgn2_on_fall", 0)),
+            (
+                "READY set after the gap, cleared by the grant and not set again",
+                measured(figures, "ready_gap_ns", "ready_clear_ns", "ready_served_v")
+                and figures["ready_gap_ns"] > 0
+                and figures["ready_served_v"] < vddl / 2,
+            ),
+            ("lines cut by a falling PON", flag(figures, "line_cut_ok", 1)),
             ("one pulse of each per edge", measured(figures, "vgn_again_v") and figures["vgn_again_v"] < vddl / 2),
+        ]
+    if bench == "tb_pulse":
+        return [
+            ("VGN2 ended by the trip", measured(figures, "vgn2_width_ns", "meter_reset_ns", "trip_to_lines_off_ns")),
+            ("grant latch closed before the lines move", measured(figures, "grant_margin_ns") and figures["grant_margin_ns"] > 0),
+            (
+                "a late channel served by the next VGN2, two together by one, a falling PON cut inside it",
+                flag(figures, "wait_served_ok", 1) and flag(figures, "both_served_ok", 1) and flag(figures, "cut_inside_ok", 1),
+            ),
         ]
     if bench == "tb_gp6_step":
         return [
@@ -189,9 +204,9 @@ def main():
         "",
         "| Benches | Command |",
         "|---|---|",
-        f"| {', '.join(ACROSS)} | `signoff sim {CONFIG} {' '.join(ACROSS)} --corner {','.join(names)} --schematic --samples 0 -j 3 --out build/crossings/blocks` |",
+        f"| {', '.join(ACROSS)} | `signoff sim {CONFIG} {' '.join(ACROSS)} --corner {','.join(names)} --schematic --samples 0 -j JOBS --out build/crossings/blocks` |",
         f"| {', '.join(ALONE)} | `signoff sim {CONFIG} {' '.join(ALONE)} --corner CROSSING --schematic --samples 0 -j 2 --out build/crossings/CROSSING`, once for each crossing |",
-        f"| {', '.join(ROW_BENCHES)} | `signoff sim {CONFIG} {' '.join(ROW_BENCHES)} --schematic --samples 0 -j 3 --out build/crossings/rows` |",
+        f"| {', '.join(ROW_BENCHES)} | `signoff sim {CONFIG} {' '.join(ROW_BENCHES)} --schematic --samples 0 -j JOBS --out build/crossings/rows` |",
         "",
         f"{', '.join(ALONE)} run one crossing at a time because their decks use no {{vdd}}, and signoff refuses such a deck across corners of different VDD.",
         "",

@@ -624,11 +624,13 @@ def layout(core):
 
 
 DIAGRAM = r"""```
-             VDD           VDDL                                           VPP
-  IN  --> translator --> dead-time --PON--> one-shot --VGN1 KICK HOLD----> level-up --GP6--> output --> OUT
- TRIM[2:0] -> 3 translators ----TRIMH[2:0]-->   |    --LINE_* (VDD)----->  stage      <--GN3--  pair
-                                  |             `<-------METER-----------  (drawn)             (drawn)
-                                  `-----------------GN3------------------------------------------^
+             VDD           VDDL                                                      VPP
+  IN  --> translator --> dead-time --PON--> channel --VGN1 KICK HOLD---------> level-up --GP6--> output --> OUT
+ TRIM[2:0] -> 3 translators ---TRIMH[2:0]-->  |  ^    --LINE_BASE LINE_TRIM*-->  stage      <--GN3--  pair
+                                  |      READY  VGN2    (VDD)                   (drawn)             (drawn)
+                                  |           v  |
+                                  |         pulse generator: VGN2, meter replica and capacitor, trip latch
+                                  `------------------GN3-------------------------------------------------^
 ```"""
 
 PINS = """| Pin | Direction | Domain | Function |
@@ -637,7 +639,7 @@ PINS = """| Pin | Direction | Domain | Function |
 | TRIM0, TRIM1, TRIM2 | input | VDD | trim code, TRIM0 the least significant bit |
 | OUT | output | VPP | rail-to-rail drive of the valve |
 | VDD | supply | | input translators and the pulsed limiter lines |
-| VDDL | supply | | dead-time block, one-shot, GN3 and the cascode gates |
+| VDDL | supply | | dead-time block, channel sequencer, pulse generator, GN3 and the cascode gates |
 | VPP | supply | | level-up stage and output pair |
 | VSS | ground | | |"""
 
@@ -696,11 +698,11 @@ def document(runs_folder, root=ROOT, allow_missing=False):
         "",
         "## Description",
         "",
-        "weylift is a trimmed, low-power level-up shifter macro for the SKY130 process. It turns a logic input on VDD into a rail-to-rail drive of OUT between VSS and VPP for an electrostatic MEMS micro-valve. The output PMOS M6 must never see its full supply across its gate, so its gate node gp6 is set by a metered charge rather than by a supply. On a rising input the one-shot fires VGN1, which returns gp6 to VPP, and then VGN2, while the enabled pull-down legs remove charge from gp6 until a replica leg discharging its own capacitor ends the pulse. The level-up stage then isolates, and C1 with the gate of M6 holds gp6. On a falling input a static pull-up returns gp6 to VPP before the dead-time block turns the output NMOS M3 on, so the output pair never conducts together.",
+        "weylift is a trimmed, low-power level-up shifter macro for the SKY130 process. It turns a logic input on VDD into a rail-to-rail drive of OUT between VSS and VPP for an electrostatic MEMS micro-valve. The output PMOS M6 must never see its full supply across its gate, so its gate node gp6 is set by a metered charge rather than by a supply. On a rising input the channel sequencer fires VGN1, which returns gp6 to VPP, and the pulse generator then fires VGN2, while the enabled pull-down legs remove charge from gp6 until a replica leg discharging its own capacitor ends the pulse. The level-up stage then isolates, and C1 with the gate of M6 holds gp6. On a falling input a static pull-up returns gp6 to VPP before the dead-time block turns the output NMOS M3 on, so the output pair never conducts together.",
         "",
         DIAGRAM,
         "",
-        "The level-up stage and the output pair are drawn in Magic from the kit's device generators. The translators, the dead-time block and the one-shot are hand-written schematics.",
+        "The level-up stage and the output pair are drawn in Magic from the kit's device generators. The translators, the dead-time block, the channel sequencer and the pulse generator are hand-written schematics.",
         "",
         "## Runs",
         "",

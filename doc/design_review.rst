@@ -194,3 +194,48 @@ Review of the plan's changes after the first cut
      - m5_charge_pc, bbm_rise row
      - serious
      - An 11 um MIM kick capacitor, about 260 fF, on gp4 from KICK, which falls at the start of either VGN1 pulse and rises fast at the end of the rising one. gp4 carries about 220 fF, more than the 75 fF estimated, so the capacitor is larger than 150 fF. M5 passes at most 0.002 pC during VGN2 on the extracted core (trimmed_part's m5_charge_pc).
+
+Review of the four-channel plan
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 24 12 36
+
+   * - No.
+     - Finding
+     - Covered by
+     - Severity
+     - Fix and result
+   * - 26
+     - A channel that misses the window waits past 60 ns at slow_hot
+     - quad_part's tpd_rise4 row at tt, slow, fast and slow_hot, `make offsets`
+     - serious
+     - Each channel fires its own VGN1, kick and gap at once and then sets READY, so only VGN2 waits. The grant latch closes three gate delays after VGN2 rises, and a READY that comes later waits for the next VGN2, which starts once the meter has been restored. @26@
+   * - 27
+     - A served request is never cleared
+     - tb_channel, quad_part's disturb rows, the static4 rows, the planted fault grant_keeps_ready
+     - serious
+     - A grant clears READY, and only a new rising PON sets it again. @27@
+   * - 28
+     - A latch that powers up set can start a VGN2 with IN low
+     - latch_start rows of tb_latch_start and quad_latch_start
+     - serious
+     - The ready and grant latches are reset while their channel's PON is low, the reset dominant, and PON also gates the grant's buffer to the lines. The trip latch is reset whenever the meter is restored, so it is held in reset while no VGN2 runs, and VGN2 cannot start without a READY. @28@
+   * - 29
+     - CI time
+     - .ci/run, README
+     - serious
+     - weylift4 runs at tt, slow, fast and slow_hot without mismatch, CI runs only the patterns that carry rows, and the offset sweep is the make target `make offsets`. @29@
+   * - 30
+     - The static row for four channels
+     - static4_in_low and static4_in_high rows of quad_static
+     - serious
+     - The locked limit for four channels is 400 nA, 100 nA each. @30@
+   * - 31
+     - Two MIM capacitors run above the kit's rating
+     - mim_voltage row of trimmed_part, mim_voltage4 row of quad_part, tb_pulse's meter_mim_max_v
+     - serious
+     - The kick capacitor is two units in series, a cap_mim_m3_2 stacked on a cap_mim_m3_1, with a diode on the middle plate for its DC level. The meter capacitor moved into the pulse generator with its bottom plate on VDDL, so the restore to VDDL empties it and it holds at most VDDL less the trip. @31@
+
+Findings 32 to 37 of the review of the drawn core concern the rings, the output pair's collector ring, the layout script's fixed coordinates and the meter's placement. They belong to the drawing of the remaining blocks and stay open in signoff/pending. The meter and its capacitor have left the level-up stage, which now covers 11,162 um² instead of 13,641 um² (`make layout`).

@@ -156,7 +156,7 @@ def document(summaries, curves, holds, check, seconds, command):
         "which compares the model with the whole part on transistors.",
         "",
         "The model runs at VPP 9 V into the specification's load of 20 pF in series with 2 kOhm, at the code that the "
-        "tester emulation picked in the model_check run that made each parameter file (tt 2, slow 3, fast 1). The random "
+        "tester emulation picked in the model_check run that made each parameter file (tt 4, slow 5, fast 3). The random "
         "toggle record has 100,000 edges from a fixed seed. Each half period is drawn log-uniformly from 5 us to 50 ms, so "
         "the input periods span 10 us to 100 ms, and every 997th half period is a hold of 1 to 4 s.",
         "",

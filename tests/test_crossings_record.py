@@ -76,3 +76,54 @@ def test_gp6_step_window(step, back, works):
 def test_an_unknown_bench_fails():
     with pytest.raises(record.RecordError):
         record.checks("tb_levelup", {}, 5.0)
+
+
+CHANNEL = {
+    "tau1_rise_ns": 4.9,
+    "tau1_fall_ns": 9.4,
+    "tau2_ns": 12.3,
+    "min_tau1_ns": 4.9,
+    "overlap_ns": 0.0,
+    "ready_gap_ns": 3.1,
+    "ready_clear_ns": 0.63,
+    "ready_served_v": 0.04,
+    "line_cut_ok": 1.0,
+    "vgn_again_v": 0.01,
+}
+
+
+def test_a_working_channel_passes_each_check():
+    assert all(ok for _, ok in record.checks("tb_channel", CHANNEL, 4.5))
+
+
+@pytest.mark.parametrize(
+    "name, value",
+    [("overlap_ns", 0.2), ("ready_gap_ns", -3.1), ("ready_served_v", 4.4), ("line_cut_ok", 0.0), ("vgn_again_v", 2.3), ("tau2_ns", None)],
+)
+def test_a_channel_fault_fails_its_check(name, value):
+    figures = dict(CHANNEL, **{name: value})
+    assert sum(not ok for _, ok in record.checks("tb_channel", figures, 4.5)) == 1
+
+
+PULSE = {
+    "vgn2_width_ns": 12.3,
+    "meter_reset_ns": 1.06,
+    "trip_to_lines_off_ns": 0.68,
+    "grant_margin_ns": 0.27,
+    "wait_served_ok": 1.0,
+    "both_served_ok": 1.0,
+    "cut_inside_ok": 1.0,
+}
+
+
+def test_a_working_pulse_generator_passes_each_check():
+    assert all(ok for _, ok in record.checks("tb_pulse", PULSE, 4.5))
+
+
+@pytest.mark.parametrize(
+    "name, value",
+    [("grant_margin_ns", -0.27), ("grant_margin_ns", None), ("wait_served_ok", 0.0), ("both_served_ok", 0.0), ("meter_reset_ns", None)],
+)
+def test_a_pulse_generator_fault_fails_its_check(name, value):
+    figures = dict(PULSE, **{name: value})
+    assert sum(not ok for _, ok in record.checks("tb_pulse", figures, 4.5)) == 1

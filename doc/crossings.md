@@ -21,9 +21,9 @@ The block benches run at the VPP of the crossing, and the rows at VPP 6 and 9 V.
 
 | Benches | Command |
 |---|---|
-| tb_translator, tb_oneshot, tb_gp6_step | `signoff sim signoff/weylift_crossings.toml tb_translator tb_oneshot tb_gp6_step --corner slow_hot,slow_cold_high,fast_cold,fast_hot_low,slow_passives_low,fast_passives_high,sf,fs --schematic --samples 0 -j 3 --out build/crossings/blocks` |
+| tb_translator, tb_channel, tb_pulse, tb_gp6_step | `signoff sim signoff/weylift_crossings.toml tb_translator tb_channel tb_pulse tb_gp6_step --corner slow_hot,slow_cold_high,fast_cold,fast_hot_low,slow_passives_low,fast_passives_high,sf,fs --schematic --samples 0 -j JOBS --out build/crossings/blocks` |
 | tb_deadtime, tb_outpair | `signoff sim signoff/weylift_crossings.toml tb_deadtime tb_outpair --corner CROSSING --schematic --samples 0 -j 2 --out build/crossings/CROSSING`, once for each crossing |
-| trimmed_part, tb_static | `signoff sim signoff/weylift_crossings.toml trimmed_part tb_static --schematic --samples 0 -j 3 --out build/crossings/rows` |
+| trimmed_part, tb_static | `signoff sim signoff/weylift_crossings.toml trimmed_part tb_static --schematic --samples 0 -j JOBS --out build/crossings/rows` |
 
 tb_deadtime, tb_outpair run one crossing at a time because their decks use no {vdd}, and signoff refuses such a deck across corners of different VDD.
 
@@ -38,9 +38,13 @@ tb_deadtime, tb_outpair run one crossing at a time because their decks use no {v
 | tb_deadtime | GN3 and PON never both high | works | works | works | works | works | works | works | works |
 | tb_deadtime | PON waits for VGN1 low and then holds | works | works | works | works | works | works | works | works |
 | tb_deadtime | short pulses leave a valid state | works | works | works | works | works | works | works | works |
-| tb_oneshot | VGN1 on both edges, VGN2 after it | works | works | works | works | works | works | works | works |
-| tb_oneshot | VGN2 cut by a falling PON | works | works | works | works | works | works | works | works |
-| tb_oneshot | one pulse of each per edge | works | works | works | works | works | works | works | works |
+| tb_channel | VGN1 on both edges, VGN2 after it | works | works | works | works | works | works | works | works |
+| tb_channel | READY set after the gap, cleared by the grant and not set again | works | works | works | works | works | works | works | works |
+| tb_channel | lines cut by a falling PON | works | works | works | works | works | works | works | works |
+| tb_channel | one pulse of each per edge | works | works | works | works | works | works | works | works |
+| tb_pulse | VGN2 ended by the trip | works | works | works | works | works | works | works | works |
+| tb_pulse | grant latch closed before the lines move | works | works | works | works | works | works | works | works |
+| tb_pulse | a late channel served by the next VGN2, two together by one, a falling PON cut inside it | works | works | works | works | works | works | works | works |
 | tb_gp6_step | gp6 at least 2.5 V below VPP, then back within 0.4 V | works | works | works | works | works | works | works | works |
 | tb_outpair | OUT within 10% of its rail after each gate edge, of 4 | works | works | works | works | works | works | works | works |
 
@@ -85,52 +89,99 @@ Every block works at every crossing.
 | fixture_delay_ns | schematic | 0.7246 | 0.5517 | 0.4792 | 0.6111 | 0.6298 | 0.5449 | 0.5546 | 0.586 |
 | fixture_width_ns | schematic | 5.668 | 5.216 | 5.118 | 5.471 | 5.493 | 5.237 | 5.612 | 5.055 |
 
-### tb_oneshot
+### tb_channel
 
 | Figure | Netlist | slow_hot | slow_cold_high | fast_cold | fast_hot_low | slow_passives_low | fast_passives_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|---|
-| tau1_rise_ns | schematic | 6.611 | 4.097 | 3.742 | 5.972 | 5.097 | 4.842 | 4.999 | 4.551 |
-| tau1_fall_ns | schematic | 13.29 | 7.992 | 7.143 | 11.81 | 10.1 | 9.388 | 9.681 | 9.056 |
-| vgn1_width_ns | schematic | 5.789 | 3.502 | 3.205 | 5.262 | 4.373 | 4.232 | 4.37 | 3.904 |
-| t7_ns | schematic | 11.47 | 7.012 | 6.296 | 10.23 | 8.781 | 8.205 | 8.457 | 7.893 |
-| gap_ns | schematic | 4.861 | 2.915 | 2.554 | 4.26 | 3.684 | 3.363 | 3.458 | 3.342 |
-| tau2_ns | schematic | 19.84 | 10.55 | 7.562 | 13.71 | 13.73 | 11.46 | 11 | 12.75 |
-| gp6_step_v | schematic | 3.185 | 3.798 | 3.897 | 3.245 | 3.255 | 3.78 | 3.651 | 3.365 |
-| gp6_start_v | schematic | -0.01152 | -0.01501 | -0.0187 | -0.01416 | -0.01432 | -0.01508 | -0.0149 | -0.0146 |
-| meter_trip_v | schematic | 1.736 | 2.066 | 2.024 | 1.702 | 1.714 | 2.061 | 1.746 | 2.018 |
-| meter_swing_v | schematic | 2.749 | 3.415 | 3.451 | 2.78 | 2.766 | 3.422 | 3.236 | 2.964 |
-| trip_to_end_ns | schematic | 0.6754 | 0.4991 | 0.4391 | 0.5741 | 0.5675 | 0.5177 | 0.4778 | 0.5838 |
+| tau1_rise_ns | schematic | 6.763 | 4.224 | 3.868 | 6.125 | 5.225 | 4.991 | 5.138 | 4.686 |
+| tau1_fall_ns | schematic | 13.32 | 8.018 | 7.168 | 11.84 | 10.13 | 9.418 | 9.71 | 9.082 |
+| vgn1_width_ns | schematic | 5.621 | 3.41 | 3.14 | 5.15 | 4.209 | 4.164 | 4.276 | 3.797 |
+| t7_ns | schematic | 11.84 | 7.254 | 6.549 | 10.54 | 9.136 | 8.445 | 8.683 | 8.172 |
+| gap_ns | schematic | 5.073 | 3.03 | 2.681 | 4.416 | 3.911 | 3.454 | 3.545 | 3.486 |
+| gap_line_ns | schematic | 5.777 | 3.553 | 3.156 | 5.042 | 4.519 | 4.001 | 4.098 | 4.058 |
+| tau2_ns | schematic | 20.47 | 10.88 | 8.037 | 14.46 | 14.55 | 11.81 | 11.47 | 13.21 |
+| line_width_ns | schematic | 20.31 | 10.78 | 7.945 | 14.32 | 14.42 | 11.69 | 11.36 | 13.09 |
+| ready_set_ns | schematic | 11.33 | 6.875 | 6.207 | 10.09 | 8.701 | 8.053 | 8.289 | 7.76 |
+| ready_gap_ns | schematic | 4.566 | 2.651 | 2.339 | 3.969 | 3.476 | 3.062 | 3.151 | 3.074 |
+| ready_clear_ns | schematic | 0.776 | 0.59 | 0.536 | 0.691 | 0.673 | 0.613 | 0.614 | 0.641 |
+| ready_served_v | schematic | 0.03783 | 0.0446 | 0.04755 | 0.04168 | 0.03668 | 0.04958 | 0.04331 | 0.04288 |
+| ready_low_max_v | schematic | 0.002489 | 0.0009325 | 0.0005238 | 0.002984 | 0.001767 | 0.001542 | 0.001541 | 0.001513 |
+| ready_forced_v | schematic | 0.004579 | 0.005919 | 0.0005349 | 0.005154 | 0.00452 | 0.006469 | 0.005433 | 0.00565 |
+| forced_gp6_drop_v | schematic | -0.002986 | -0.002369 | -0.006087 | -0.005107 | -0.005419 | -0.003159 | -0.005121 | -0.004224 |
+| gp6_step_v | schematic | 3.228 | 3.83 | 4.025 | 3.342 | 3.367 | 3.81 | 3.717 | 3.412 |
+| gp6_start_v | schematic | -0.0112 | -0.01442 | -0.01785 | -0.01362 | -0.01356 | -0.01464 | -0.01431 | -0.01402 |
+| meter_trip_v | schematic | 1.675 | 1.975 | 1.879 | 1.629 | 1.622 | 1.983 | 1.672 | 1.941 |
+| meter_swing_v | schematic | 2.846 | 3.547 | 3.636 | 2.889 | 2.892 | 3.542 | 3.351 | 3.075 |
+| trip_to_end_ns | schematic | 0.686 | 0.533 | 0.491 | 0.623 | 0.602 | 0.555 | 0.561 | 0.573 |
 | overlap_ns | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| vgn2_end_ns | schematic | 0.3 | 0.24 | 0.227 | 0.276 | 0.269 | 0.25 | 0.257 | 0.254 |
-| vgn2_cut_ok | schematic | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| min_tau1_ns | schematic | 6.612 | 4.097 | 3.742 | 5.969 | 5.097 | 4.843 | 5 | 4.552 |
-| vgn1_dip_v | schematic | 2.864 | 3.655 | 3.734 | 2.956 | 2.846 | 3.752 | 3.399 | 3.209 |
-| vgn2_on_fall | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| vgn2_low_max_v | schematic | 0.002578 | 0.0002958 | 0.0001684 | 0.00228 | 0.002061 | 0.0009514 | 0.001297 | 0.001269 |
-| vgn_again_v | schematic | 0.001001 | 0.001271 | 0.00138 | 0.001036 | 0.0009698 | 0.001317 | 0.00114 | 0.001178 |
-| vgn1_top_v | schematic | 3.524 | 4.357 | 4.49 | 3.633 | 3.447 | 4.556 | 4.062 | 3.917 |
-| vgn1_rise_ns | schematic | 0.761 | 0.3371 | 0.2811 | 0.544 | 0.6014 | 0.3513 | 0.3715 | 0.4853 |
-| vgn1_fall_ns | schematic | 0.1229 | 0.09364 | 0.08744 | 0.1144 | 0.09964 | 0.1062 | 0.1036 | 0.09913 |
-| vgn2_rise_ns | schematic | 0.2505 | 0.188 | 0.1787 | 0.2349 | 0.2112 | 0.2111 | 0.2074 | 0.2041 |
-| vgn2_fall_ns | schematic | 0.2311 | 0.183 | 0.1762 | 0.2192 | 0.193 | 0.2082 | 0.1941 | 0.197 |
-| hold_fall_ns | schematic | 0.3068 | 0.2443 | 0.2303 | 0.2762 | 0.2698 | 0.2561 | 0.2494 | 0.26 |
-| hold_rise_ns | schematic | 0.4103 | 0.305 | 0.2811 | 0.3584 | 0.369 | 0.3118 | 0.323 | 0.3252 |
-| idle_high_na | schematic | 1.024 | 0.7822 | 0.8889 | 3.641 | 0.5375 | 5.515 | 1.547 | 0.6416 |
-| idle_low_na | schematic | 9.886 | 9.134 | 6.132 | 9.921 | 6.27 | 14.14 | 7.941 | 7.502 |
-| vddl_idle_na | schematic | 9.886 | 9.134 | 6.132 | 9.921 | 6.27 | 14.14 | 7.941 | 7.502 |
-| vdd_idle_na | schematic | 0.117 | 0.01099 | 0.01957 | 0.6138 | 0.00894 | 0.7238 | 0.1689 | 0.01167 |
+| line_end_ns | schematic | 0.961 | 0.746 | 0.668 | 0.862 | 0.849 | 0.754 | 0.787 | 0.793 |
+| line_cut_ok | schematic | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| line_before_vgn1_ns | schematic | 0.559 | 0.325 | 0.247 | 0.408 | 0.507 | 0.288 | 0.348 | 0.372 |
+| min_tau1_ns | schematic | 6.76 | 4.222 | 3.867 | 0.123 | 5.223 | 4.991 | 5.136 | 4.684 |
+| vgn1_dip_v | schematic | 1.777 | 3.743 | 3.831 | 2.367 | 2.203 | 3.763 | 3.288 | 3.074 |
+| lines_on_fall | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| line_low_max_v | schematic | 0.002659 | 0.002828 | 0.003061 | 0.002971 | 0.00242 | 0.003136 | 0.002943 | 0.002644 |
+| vgn_again_v | schematic | 0.09055 | 0.007558 | 0.004127 | 0.02409 | 0.01769 | 0.009965 | 0.01079 | 0.01005 |
+| vgn1_top_v | schematic | 3.419 | 4.256 | 4.395 | 3.548 | 3.347 | 4.464 | 3.98 | 3.809 |
+| vgn1_rise_ns | schematic | 0.878 | 0.498 | 0.423 | 0.715 | 0.732 | 0.52 | 0.566 | 0.6 |
+| vgn1_fall_ns | schematic | 0.188 | 0.144 | 0.133 | 0.174 | 0.153 | 0.16 | 0.156 | 0.154 |
+| line_rise_ns | schematic | 0.1 | 0.072 | 0.067 | 0.09 | 0.08 | 0.082 | 0.077 | 0.081 |
+| line_fall_ns | schematic | 0.206 | 0.159 | 0.153 | 0.197 | 0.167 | 0.185 | 0.172 | 0.173 |
+| hold_fall_ns | schematic | 0.396 | 0.317 | 0.304 | 0.368 | 0.347 | 0.343 | 0.33 | 0.338 |
+| hold_rise_ns | schematic | 0.518 | 0.382 | 0.325 | 0.444 | 0.464 | 0.367 | 0.404 | 0.411 |
+| vddl_rise_pc | schematic | 7.924 | 10.09 | 10.38 | 8.56 | 7.156 | 11.55 | 9.392 | 9.225 |
+| vddl_fall_pc | schematic | 3.464 | 4.513 | 4.618 | 3.835 | 3.072 | 5.264 | 4.226 | 4.127 |
+| idle_high_na | schematic | 1.77 | 1.851 | 1.874 | 4.224 | 1.23 | 6.415 | 2.264 | 1.537 |
+| idle_low_na | schematic | 10.51 | 9.49 | 6.788 | 10.48 | 6.642 | 14.62 | 8.369 | 8.108 |
+| vddl_idle_na | schematic | 10.51 | 9.49 | 6.788 | 10.48 | 6.642 | 14.62 | 8.369 | 8.108 |
+| vdd_idle_na | schematic | 0.1056 | 0.00884 | 0.01545 | 0.5458 | 0.007222 | 0.6437 | 0.1463 | 0.00958 |
+
+### tb_pulse
+
+| Figure | Netlist | slow_hot | slow_cold_high | fast_cold | fast_hot_low | slow_passives_low | fast_passives_high | sf | fs |
+|---|---|---|---|---|---|---|---|---|---|
+| vgn2_width_ns | schematic | 20.5 | 10.91 | 8.066 | 14.49 | 14.58 | 11.84 | 11.5 | 13.24 |
+| vgn2_width_second_ns | schematic | 20.43 | 10.89 | 8.046 | 14.44 | 14.53 | 11.81 | 11.47 | 13.2 |
+| vgn2_width_both_ns | schematic | 20.5 | 10.91 | 8.067 | 14.49 | 14.58 | 11.84 | 11.5 | 13.24 |
+| vgn2_width_cut_ns | schematic | 20.5 | 10.92 | 8.067 | 14.49 | 14.58 | 11.84 | 11.5 | 13.24 |
+| meter_reset_ns | schematic | 1.374 | 1.017 | 0.881 | 1.166 | 1.135 | 1.05 | 1.071 | 1.056 |
+| grant_margin_ns | schematic | 0.332 | 0.241 | 0.225 | 0.3 | 0.284 | 0.26 | 0.263 | 0.266 |
+| ready_after_close_ns | schematic | 2.141 | 2.353 | 2.419 | 2.243 | 2.258 | 2.333 | 2.332 | 2.294 |
+| meter_start_over_vddl_v | schematic | 0.01963 | 0.0203 | 0.01308 | 0.01627 | 0.01339 | 0.02205 | 0.02109 | 0.0153 |
+| meter_trip_v | schematic | 1.673 | 1.97 | 1.875 | 1.626 | 1.619 | 1.979 | 1.669 | 1.939 |
+| meter_swing_v | schematic | 2.847 | 3.55 | 3.638 | 2.89 | 2.895 | 3.543 | 3.352 | 3.077 |
+| meter_restore_mv | schematic | 1.794 | 1.453 | 1.503 | 2.164 | 1.562 | 1.835 | 1.926 | 1.774 |
+| meter_mim_max_v | schematic | 2.827 | 3.53 | 3.625 | 2.874 | 2.881 | 3.521 | 3.331 | 3.061 |
+| line_skew_start_ns | schematic | 0.165 | 0.117 | 0.102 | 0.139 | 0.144 | 0.118 | 0.125 | 0.126 |
+| line_skew_end_ns | schematic | 0.045 | 0.029 | 0.007 | 0.012 | 0.036 | 0.009 | 0.021 | 0.021 |
+| trip_to_lines_off_ns | schematic | 0.78 | 0.6 | 0.534 | 0.68 | 0.681 | 0.606 | 0.622 | 0.635 |
+| gp6_step_v | schematic | 3.257 | 3.868 | 4.078 | 3.383 | 3.403 | 3.85 | 3.758 | 3.449 |
+| gp6_step_shared_mv | schematic | 1.796 | 2.22 | 2.369 | 1.416 | 2.765 | 1.951 | 2.668 | 1.66 |
+| gp6_step_cut_mv | schematic | 1.55 | 2.214 | 2.985 | 1.778 | 1.791 | 2.176 | 2.125 | 1.933 |
+| gp6_step_waited_mv | schematic | -5.702 | -0.825 | -2.651 | -7.834 | -4.369 | -4.588 | -1.449 | -6.473 |
+| gp6_step_first_mv | schematic | 0.385 | 1.09 | 1.342 | 0.472 | 0.428 | 0.895 | 0.962 | 0.607 |
+| wait_served_ok | schematic | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| both_served_ok | schematic | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| cut_inside_ok | schematic | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| line_cut_ns | schematic | 0.96 | 0.746 | 0.669 | 0.861 | 0.849 | 0.753 | 0.786 | 0.793 |
+| vgn2_idle_max_v | schematic | 0.00165 | 0.0005934 | 0.0005013 | 0.001039 | 0.000748 | 0.0009345 | 0.0007717 | 0.0007909 |
+| forced_vgn2_ns | schematic | 21.18 | 11.86 | 9.047 | 15.22 | 15.34 | 12.73 | 12.34 | 14.08 |
+| forced_lines_v | schematic | 0.003191 | 0.003733 | 0.004061 | 0.003489 | 0.002976 | 0.004222 | 0.003614 | 0.003616 |
+| forced_gp6_drop_v | schematic | 0.000696 | 5.7e-05 | -0.000514 | 0.001294 | 0.000716 | -0.000392 | -0.000948 | 0.000734 |
+| vddl_vgn2_pc | schematic | 6.129 | 7.774 | 7.259 | 5.95 | 5.433 | 8.148 | 6.737 | 7.076 |
+| vddl_idle_na | schematic | 2.477 | 2.15 | 2.073 | 3.617 | 1.84 | 4.636 | 2.445 | 2.067 |
 
 ### tb_gp6_step
 
 | Figure | Netlist | slow_hot | slow_cold_high | fast_cold | fast_hot_low | slow_passives_low | fast_passives_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|---|
-| gp6_step_v | schematic | 3.232 | 3.858 | 3.972 | 3.305 | 3.313 | 3.841 | 3.714 | 3.421 |
-| gp6_step_repeat_v | schematic | 0.003173 | 0.004043 | 0.004234 | 0.00342 | 0.0036 | 0.003373 | 0.003428 | 0.003627 |
-| gp6_peak_v | schematic | 3.232 | 3.858 | 3.972 | 3.305 | 3.313 | 3.841 | 3.714 | 3.421 |
-| gp6_overshoot_v | schematic | 0 | 1e-06 | 0 | 0 | -1e-06 | 1e-06 | 0 | 0 |
-| gp6_return_v | schematic | 0.008024 | 0.007493 | 0.002095 | 0.004127 | 0.00741 | 0.003738 | 0.002139 | 0.006654 |
-| vgn2_width_ns | schematic | 20.18 | 10.76 | 7.75 | 14.01 | 14.03 | 11.69 | 11.23 | 13.01 |
-| rated_gate_max_v | schematic | 3.99 | 4.828 | 4.909 | 4.11 | 3.908 | 5.015 | 4.491 | 4.4 |
+| gp6_step_v | schematic | 3.232 | 3.836 | 4.032 | 3.347 | 3.372 | 3.815 | 3.722 | 3.417 |
+| gp6_step_repeat_v | schematic | 0.0025 | 0.003725 | 0.005637 | 0.003447 | 0.002726 | 0.003803 | 0.002877 | 0.003993 |
+| gp6_peak_v | schematic | 3.232 | 3.836 | 4.032 | 3.347 | 3.372 | 3.815 | 3.722 | 3.417 |
+| gp6_overshoot_v | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| gp6_return_v | schematic | 0.008044 | 0.007456 | 0.002083 | 0.004116 | 0.007399 | 0.003696 | 0.002124 | 0.006626 |
+| vgn2_width_ns | schematic | 20.46 | 10.91 | 8.05 | 14.45 | 14.54 | 11.84 | 11.47 | 13.22 |
+| rated_gate_max_v | schematic | 3.981 | 4.806 | 4.897 | 4.089 | 3.887 | 4.985 | 4.467 | 4.38 |
 
 ### tb_outpair
 
@@ -147,11 +198,11 @@ Each crossing column gives the worst value over VPP 6 and 9 V, with the code tha
 | Row | Limit | Netlist | slow_hot | slow_cold_high | fast_cold | fast_hot_low | slow_passives_low | fast_passives_high | sf | fs | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | function_crossings | at least 4 | schematic | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | met |
-| tpd_rise_crossings | at most 60 ns | schematic | 32.96 | 19.09 | 15.87 | 26.58 | 24.67 | 20.91 | 21.72 | 22.17 | met |
-| tpd_fall_crossings | at most 60 ns | schematic | 16.49 | 10.83 | 8.99 | 13.3 | 13.27 | 11.01 | 11.51 | 11.82 | met |
-| charge_overhead_crossings | at most 25 % | schematic | 15.39 | 19.04 | 13.79 | 11.91 | 12.89 | 18.18 | 15.91 | 14.47 | met |
-| drop_trimmed_crossings | at most 250 mV | schematic | 194.9 | 127 | 126.7 | 194.8 | 156.7 | 149.9 | 153 | 152.7 | met |
-| gate_stress_crossings | at most 5.4 V | schematic | 3.235 | 3.861 | 3.564 | 2.984 | 3.317 | 3.645 | 3.529 | 3.252 | met |
-| vgs_off_crossings | at most 0.4 V | schematic | 0.01072 | 0.02527 | 0.01675 | 0.01283 | 0.01063 | 0.03011 | 0.0178 | 0.0116 | met |
-| static_in_low_crossings | at most 100 nA | schematic | 55.23 | 55.14 | 55.16 | 55.64 | 55.08 | 55.73 | 55.22 | 55.14 | met |
-| static_in_high_crossings | at most 100 nA | schematic | 1.309 | 1.151 | 1.163 | 1.819 | 1.103 | 1.899 | 1.26 | 1.137 | met |
+| tpd_rise_crossings | at most 60 ns | schematic | 33.89 | 19.74 | 16.5 | 27.39 | 25.51 | 21.59 | 22.4 | 22.89 | met |
+| tpd_fall_crossings | at most 60 ns | schematic | 16.46 | 10.8 | 8.962 | 13.26 | 13.24 | 10.98 | 11.48 | 11.79 | met |
+| charge_overhead_crossings | at most 25 % | schematic | 15.39 | 18.94 | 14.91 | 12.03 | 13.16 | 18.08 | 15.96 | 14.43 | met |
+| drop_trimmed_crossings | at most 250 mV | schematic | 194.9 | 127.7 | 124.8 | 191.6 | 153.4 | 150.9 | 152.6 | 152.8 | met |
+| gate_stress_crossings | at most 5.4 V | schematic | 3.235 | 3.839 | 3.619 | 3.023 | 3.375 | 3.62 | 3.537 | 3.249 | met |
+| vgs_off_crossings | at most 0.4 V | schematic | 0.01096 | 0.02526 | 0.01711 | 0.01291 | 0.0108 | 0.03029 | 0.01808 | 0.01164 | met |
+| static_in_low_crossings | at most 100 nA | schematic | 55.23 | 55.15 | 55.17 | 55.65 | 55.08 | 55.73 | 55.22 | 55.14 | met |
+| static_in_high_crossings | at most 100 nA | schematic | 1.312 | 1.155 | 1.166 | 1.822 | 1.105 | 1.903 | 1.264 | 1.141 | met |

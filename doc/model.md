@@ -56,14 +56,14 @@ Each line of a parameter file holds a name, a value, a unit and the deck that me
 
 ## model_check
 
-model_check is a command bench of signoff/weylift.toml. It runs four block decks of benches/model_check through the corner's models and netlist, in which the level-up stage and the output pair are extracted from their layouts and the translators, the dead-time block and the one-shot are schematics.
+model_check is a command bench of signoff/weylift.toml. It runs four block decks of benches/model_check through the corner's models and netlist, in which the level-up stage and the output pair are extracted from their layouts and the translators, the dead-time block, the channel sequencer and the pulse generator are schematics.
 
 | Deck | Blocks | Stimulus |
 |---|---|---|
 | front.sp | kit buffer, input translator, dead-time block, output pair | one input cycle, gp6 driven through 1 kOhm |
 | devices.sp | output pair | dc sweeps of the gate drive of M6 and M3 |
 | node.sp | level-up stage and output pair, three copies | gp6 and OUT forced through sources, and each input held at its level in either state, for 10 ms |
-| levelup.sp | one-shot, level-up stage, output pair, load | PON and GN3 through 1 kOhm, a cycle at code 0 and one at code 7 |
+| levelup.sp | channel sequencer, pulse generator, level-up stage, output pair, load | PON and GN3 through 1 kOhm, a cycle at code 0 and one at code 7 |
 
 It then runs the whole part (part.sp) as trimmed_part does, with the tester emulation at 27 C and nominal supplies, then at the corner three 100 kHz cycles and a 10 ms high hold at 1 mA, and the model on the same input in Icarus at the tester's code (benches/model_check.sv). It prints each figure of both with the prefixes part_ and model_, the fitted parameters with the prefix fit_, and these comparisons:
 
@@ -76,7 +76,7 @@ It then runs the whole part (part.sp) as trimmed_part does, with the tester emul
 
 ## Agreement
 
-The figures below come from `signoff sim signoff/weylift.toml model_check --samples 0 -j 3 --out build/sim/model_final`, which runs each model row's corners and VPP points. The transistor figures are the whole part's, with the level-up stage and the output pair extracted from their layouts and the other blocks schematics, and the model's come from parameters fitted in the same run. The run came before the model took its static current from the input's state rather than from M6's gate drive, a change that moves the model's charge per cycle by under 0.001 pC at these points. The corners are tt (27 C, nominal supplies), slow (ss, 0 C, VDD 1.62 V, VDDL 4.5 V, passives high) and fast (ff, 70 C, VDD 1.98 V, VDDL 5.5 V, passives low).
+The figures below come from `signoff sim signoff/weylift.toml model_check --samples 0 -j 3 --out build/sim/model_final`, which runs each model row's corners and VPP points. The transistor figures are the whole part's, with the level-up stage and the output pair extracted from their layouts and the other blocks schematics, and the model's come from parameters fitted in the same run. The run came before the model took its static current from the input's state rather than from M6's gate drive, a change that moves the model's charge per cycle by under 0.001 pC at these points. It also came before the one-shot was split into the channel sequencer and the pulse generator, so these are the one-shot's figures, and the README's results table gives the model rows of the current cells from the clean-clone run. The corners are tt (27 C, nominal supplies), slow (ss, 0 C, VDD 1.62 V, VDDL 4.5 V, passives high) and fast (ff, 70 C, VDD 1.98 V, VDDL 5.5 V, passives low).
 
 | Figure | tt, 9 V | slow, 9 V | fast, 9 V | slow, 10 V | Row limit |
 |---|---|---|---|---|---|

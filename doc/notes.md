@@ -143,3 +143,7 @@ The layout script saved every cell with `writeall force`, which also tried to sa
 ## A grant latch forced set moved gp6 with IN low
 
 tb_latch_start holds the ready and grant latches and VGN2 set in the operating point, with the supplies up and IN low. The first channel sequencer reset its grant latch from PON, but the line gates took the latch's node through a plain buffer, so with the latch held set the lines drove the legs, gp6 sat 9.06 V below VPP and OUT rose to 8.25 V against M3 at tt and VPP 9 V. PON now gates the grant's buffer too, and gp6 stays within 3 mV of VPP.
+
+## Meter restore started by the trip latch
+
+A third restore, gated by the trip latch's own output, was tried to shorten the meter's reset. It pulled METER back above the trip as soon as the latch began to set, the latch let go, the replica took METER down again, and the generator oscillated with a period of about 2.2 ns while VGN2 stayed high. In model_check's fitting deck at tt, VPP 9 V and code 0, gp6 kept falling to about 2 V, 7 V below VPP, where its step should end about 3.3 V below VPP. The restore is now gated by VGN2 alone, which falls only after the trip latch has set, and the trip latch's reset waits for the restore detector.
