@@ -211,31 +211,31 @@ Review of the four-channel plan
      - A channel that misses the window waits past 60 ns at slow_hot
      - quad_part's tpd_rise4 row at tt, slow, fast and slow_hot, `make offsets`
      - serious
-     - Each channel fires its own VGN1, kick and gap at once and then sets READY, so only VGN2 waits. The grant latch closes three gate delays after VGN2 rises, and a READY that comes later waits for the next VGN2, which starts once the meter has been restored. @26@
+     - Each channel fires its own VGN1, kick and gap at once and then sets READY, so only VGN2 waits. The grant latch closes three gate delays after VGN2 rises, and a READY that comes later waits for the next VGN2, which starts once the meter has been restored. The offset sweep (`make offsets`, schematic, doc/wait.md) gives the second channel's worst rising delay as 34.9 ns at tt, 45.6 ns at slow, 30.3 ns at fast and 55.1 ns at slow_hot, each at an offset of 1 ns, when its READY has just missed the grant. At slow_hot that leaves 4.9 ns of the specification's 60 ns against the 5 ns aimed at, which stays open in signoff/pending. quad_part's edge just outside a grant gives tpd_rise4 54.57 ns at slow_hot and VPP 9 V (CI run, core extracted). The wait is the rest of the first VGN2, 20.5 ns wide at slow_hot, and the meter's restore, 1.37 ns (tb_pulse in the crossings record, schematic). VGN2 lasts while the meter replica discharges its capacitor to the trip, so a narrower VGN2 needs a smaller meter capacitor and more units in every leg, a redraw of the level-up stage.
    * - 27
      - A served request is never cleared
      - tb_channel, quad_part's disturb rows, the static4 rows, the planted fault grant_keeps_ready
      - serious
-     - A grant clears READY, and only a new rising PON sets it again. @27@
+     - A grant clears READY, and only a new rising PON sets it again. In tb_channel at tt (schematic) READY falls 0.63 ns after VGN2 rises and stays below 0.05 V until PON falls, and the crossings record shows the same at all eight crossings. quad_part, which holds one channel high across two VGN2 of the others, moves a holding channel's gp6 by at most 8.3 mV and its OUT by at most 6.2 mV (disturb rows, CI run, core extracted). The planted fault grant_keeps_ready ties the READY latch's grant inputs off. The generator then grants the same edge again and again, and tb_gp6_step's gate_stress_short row catches it. Its runs are the slowest of CI, since ngspice follows every repeated VGN2.
    * - 28
      - A latch that powers up set can start a VGN2 with IN low
      - latch_start rows of tb_latch_start and quad_latch_start
      - serious
-     - The ready and grant latches are reset while their channel's PON is low, the reset dominant, and PON also gates the grant's buffer to the lines. The trip latch is reset whenever the meter is restored, so it is held in reset while no VGN2 runs, and VGN2 cannot start without a READY. @28@
+     - The ready and grant latches are reset while their channel's PON is low, the reset dominant, and PON also gates the grant's buffer to the lines. The trip latch is reset whenever the meter is restored, so it is held in reset while no VGN2 runs, and VGN2 cannot start without a READY. With every ready and grant latch, VGN2 and the trip latch forced set at the start, tb_latch_start holds gp6 within 3.1 mV of VPP and OUT below 12 uV at every corner of weylift, and quad_latch_start holds every channel's gp6 within 3.1 mV of VPP and OUT below 15 uV at every corner of weylift4 (latch_start rows, CI run, core extracted).
    * - 29
      - CI time
      - .ci/run, README
      - serious
-     - weylift4 runs at tt, slow, fast and slow_hot without mismatch, CI runs only the patterns that carry rows, and the offset sweep is the make target `make offsets`. @29@
+     - weylift4 runs at tt, slow, fast and slow_hot without mismatch, CI runs only the patterns that carry rows, and the offset sweep is the make target `make offsets`. The CI time of each configuration is in the README. The planted sequencing fault made the clean-clone run longer than the 35 minutes aimed at, which stays open in signoff/pending.
    * - 30
      - The static row for four channels
      - static4_in_low and static4_in_high rows of quad_static
      - serious
-     - The locked limit for four channels is 400 nA, 100 nA each. @30@
+     - The locked limit for four channels is 400 nA, 100 nA each. quad_static gives at most 222.9 nA with all inputs low and 7.65 nA with all high, both at fast and VPP 9 V (static4_in_low and static4_in_high rows, CI run, core extracted).
    * - 31
      - Two MIM capacitors run above the kit's rating
      - mim_voltage row of trimmed_part, mim_voltage4 row of quad_part, tb_pulse's meter_mim_max_v
      - serious
-     - The kick capacitor is two units in series, a cap_mim_m3_2 stacked on a cap_mim_m3_1, with a diode on the middle plate for its DC level. The meter capacitor moved into the pulse generator with its bottom plate on VDDL, so the restore to VDDL empties it and it holds at most VDDL less the trip. @31@
+     - The kick capacitor is two units in series, a cap_mim_m3_2 stacked on a cap_mim_m3_1, with a diode on the middle plate for its DC level. The meter capacitor moved into the pulse generator with its bottom plate on VDDL, so the restore to VDDL empties it and it holds at most VDDL less the trip. The largest MIM voltage of the part is 3.64 V at fast and VPP 9 V (mim_voltage row, trimmed_part, CI run, core extracted), across C1, and 3.56 V in weylift4 (mim_voltage4 row). The meter capacitor holds at most 3.63 V, at fast_cold (tb_pulse in the crossings record, schematic).
 
 Findings 32 to 37 of the review of the drawn core concern the rings, the output pair's collector ring, the layout script's fixed coordinates and the meter's placement. They belong to the drawing of the remaining blocks and stay open in signoff/pending. The meter and its capacitor have left the level-up stage, which now covers 11,162 um² instead of 13,641 um² (`make layout`).
