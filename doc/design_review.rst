@@ -211,12 +211,12 @@ Review of the four-channel plan
      - A channel that misses the window waits past 60 ns at slow_hot
      - quad_part's tpd_rise4 row at tt, slow, fast and slow_hot, `make offsets`
      - serious
-     - Each channel fires its own VGN1, kick and gap at once and then sets READY, so only VGN2 waits. The grant latch closes three gate delays after VGN2 rises, and a READY that comes later waits for the next VGN2, which starts once the meter has been restored. The offset sweep (`make offsets`, schematic, doc/wait.md) gives the second channel's worst rising delay as 34.9 ns at tt, 45.6 ns at slow, 30.3 ns at fast and 55.1 ns at slow_hot, each at an offset of 1 ns, when its READY has just missed the grant. At slow_hot that leaves 4.9 ns of the specification's 60 ns against the 5 ns aimed at, which stays open in signoff/pending. quad_part's edge just outside a grant gives tpd_rise4 54.57 ns at slow_hot and VPP 9 V (CI run, core extracted). The wait is the rest of the first VGN2, 20.5 ns wide at slow_hot, and the meter's restore, 1.37 ns (tb_pulse in the crossings record, schematic). VGN2 lasts while the meter replica discharges its capacitor to the trip, so a narrower VGN2 needs a smaller meter capacitor and more units in every leg, a redraw of the level-up stage.
+     - Each channel fires its own VGN1, kick and gap at once and then sets READY, so only VGN2 waits. The grant latch closes three gate delays after VGN2 rises, and a READY that comes later waits for the next VGN2, which starts once the meter has been restored. The offset sweep (`make offsets`, schematic, doc/wait.md) gives the second channel's worst rising delay as 34.9 ns at tt, 45.6 ns at slow, 30.3 ns at fast and 55.1 ns at slow_hot, each at an offset of 1 ns, when its READY has just missed the grant. At slow_hot that leaves 4.9 ns of the specification's 60 ns against the 5 ns aimed at, which stays open in signoff/pending. quad_part's edge just outside a grant gives tpd_rise4 54.57 ns at slow_hot and VPP 9 V (CI run, core extracted). The wait is the rest of the first VGN2, 20.5 ns wide at slow_hot, and the meter's reset, 1.37 ns from the end of one VGN2 to the start of the next (tb_pulse in the crossings record, schematic). VGN2 lasts while the meter replica discharges its capacitor to the trip, so a narrower VGN2 needs a smaller meter capacitor and more units in every leg, a redraw of the level-up stage.
    * - 27
      - A served request is never cleared
      - tb_channel, quad_part's disturb rows, the static4 rows, the planted fault grant_keeps_ready
      - serious
-     - A grant clears READY, and only a new rising PON sets it again. In tb_channel at tt (schematic) READY falls 0.63 ns after VGN2 rises and stays below 0.05 V until PON falls, and the crossings record shows the same at all eight crossings. quad_part, which holds one channel high across two VGN2 of the others, moves a holding channel's gp6 by at most 8.3 mV and its OUT by at most 6.2 mV (disturb rows, CI run, core extracted). The planted fault grant_keeps_ready ties the READY latch's grant inputs off. The generator then grants the same edge again and again, and tb_gp6_step's gate_stress_short row catches it. Its runs are the slowest of CI, since ngspice follows every repeated VGN2.
+     - A grant clears READY, and only a new rising PON sets it again. In tb_channel at tt (schematic) READY falls 0.63 ns after VGN2 rises and stays below 0.05 V until PON falls, and the crossings record finds READY cleared by the grant and not set again, below half VDDL, at all eight crossings. quad_part, which holds one channel high across two VGN2 of the others, moves a holding channel's gp6 by at most 8.3 mV and its OUT by at most 6.2 mV (disturb rows, CI run, core extracted). The planted fault grant_keeps_ready ties the READY latch's grant inputs off. The generator then grants the same edge again and again, and tb_gp6_step's gate_stress_short row catches it. Its runs are the slowest of CI, since ngspice follows every repeated VGN2.
    * - 28
      - A latch that powers up set can start a VGN2 with IN low
      - latch_start rows of tb_latch_start and quad_latch_start
