@@ -119,7 +119,8 @@ energy: $(LAYOUT_VIEWS)
 	done; \
 	for job in $$(jobs -p); do wait $$job || status=1; done; \
 	$(PYTHON) doc/energy.py --seconds $$(( $$(date +%s) - start )) --step "model check at tt" "$(ENERGY_CHECK)" \
-	  --step "model build" "$(ENERGY_BUILD)" --step "each corner and mode" "$(ENERGY_RUN)" || status=1; \
+	  --step "model build" "$(ENERGY_BUILD)" --step "each corner and mode" "$(ENERGY_RUN)" \
+	  $(foreach entry,$(ENERGY_CORNERS),--corner $(entry)) || status=1; \
 	exit $$status
 
 plots:

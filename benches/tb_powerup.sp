@@ -58,14 +58,15 @@ foreach order 012 021 102 120 201 210
     reset
     * Gear integration and a 20 ns step limit, set after each reset, because the trapezoidal rule let the meter's trip latch ring and fall back during a slow VDD ramp, which doubled VGN2 in the simulation only.
     option method=gear
-    tran 100n 120u 0 20n
+    * The run ends 20 us after the last supply is up. In 120 us runs at slow no figure moved after 60 us.
+    tran 100n 70u 0 20n
     let stress = v(vpp)-v(xdut.gp6)
     let conducting = stress gt 0.4
-    meas tran on_time integ conducting from=0 to=120u
-    meas tran glitch max v(out) from=0 to=120u
-    meas tran peak max stress from=0 to=120u
-    meas tran final find v(out) at=120u
-    meas tran supply find v(vpp) at=120u
+    meas tran on_time integ conducting from=0 to=70u
+    meas tran glitch max v(out) from=0 to=70u
+    meas tran peak max stress from=0 to=70u
+    meas tran final find v(out) at=70u
+    meas tran supply find v(vpp) at=70u
     echo "order $order in $level: m6 on $&on_time s, out peak $&glitch V, stress $&peak V, out end $&final V"
     if peak > stress_worst
       let stress_worst = peak

@@ -183,12 +183,12 @@ Review of the plan's changes after the first cut
      - Leg nodes that refill from gp6, or are precharged, move gp6 with VPP
      - tb_gp6_step over VPP
      - serious
-     - No precharge. The line that drives each limiter falls with VGN2, so no leg node refills from gp6 after the pulse. gp6 still moves by up to 0.31 V from VPP 6 to 9 V at tt (`make gp6-step`, schematic), through impact ionisation in the leg cascodes above about 6 V of drain-source voltage (design notes). The matched hold reference grew with the units to fifteen.
+     - No precharge. The line that drives each limiter falls with VGN2, so no leg node refills from gp6 after the pulse. gp6 still moves by up to 0.32 V from VPP 6 to 9 V at tt (`make gp6-step`, schematic), through impact ionisation in the leg cascodes above about 6 V of drain-source voltage (design notes). The matched hold reference grew with the units to fifteen.
    * - 24
      - A replica meter still leaves VPP and temperature terms
      - tb_gp6_step over 0 to 70 C and VDDL 4.5 to 5.5 V
      - serious
-     - Limiters on a VDD line, 3 um by 2 um under a 3 um by 1 um cascode. The trip sits near 1.7 V and leans on the nmos, so the meter swing is VDDL less an nmos-led threshold: its temperature coefficient is slightly positive, raising the gate drive when hot, and it scales with VDDL. No trip built from thresholds alone both ignores VDDL and raises the drive when hot, since every threshold of these devices falls when hot. In `make gp6-step` (schematic, code 3) the gp6 step moves by at most 0.07 V over 0 to 70 C and by up to 0.60 V over VDDL 4.5 to 5.5 V at any of five processes, 0.78 V in all against the 0.3 V aimed at, which stays open in signoff/pending.
+     - Limiters on a VDD line, 3 um by 2 um under a 3 um by 1 um cascode. The trip sits near 1.7 V and leans on the nmos, so the meter swing is VDDL less an nmos-led threshold: its temperature coefficient is slightly positive, raising the gate drive when hot, and it scales with VDDL. No trip built from thresholds alone both ignores VDDL and raises the drive when hot, since every threshold of these devices falls when hot. In `make gp6-step` (schematic, code 3) the gp6 step moves by at most 0.08 V over 0 to 70 C and by up to 0.55 V over VDDL 4.5 to 5.5 V at any of five processes, 0.78 V in all against the 0.3 V aimed at, which stays open in signoff/pending.
    * - 25
      - Nothing can pull gp4 up at the end of the rising VGN1
      - m5_charge_pc, bbm_rise row
@@ -214,9 +214,9 @@ Review of the four-channel plan
      - Each channel fires its own VGN1, kick and gap at once and then sets READY, so only VGN2 waits. The grant latch closes three gate delays after VGN2 rises, and a READY that comes later waits for the next VGN2, which starts once the meter has been restored. The offset sweep (`make offsets`, schematic, doc/wait.md) gives the second channel's worst rising delay as 34.9 ns at tt, 45.6 ns at slow, 30.3 ns at fast and 55.1 ns at slow_hot, each at an offset of 1 ns, when its READY has just missed the grant. At slow_hot that leaves 4.9 ns of the specification's 60 ns against the 5 ns aimed at, which stays open in signoff/pending. quad_part's edge just outside a grant gives tpd_rise4 54.57 ns at slow_hot and VPP 9 V (CI run, core extracted). The wait is the rest of the first VGN2, 20.5 ns wide at slow_hot, and the meter's reset, 1.37 ns from the end of one VGN2 to the start of the next (tb_pulse in the crossings record, schematic). VGN2 lasts while the meter replica discharges its capacitor to the trip, so a narrower VGN2 needs a smaller meter capacitor and more units in every leg, a redraw of the level-up stage.
    * - 27
      - A served request is never cleared
-     - tb_channel, quad_part's disturb rows, the static4 rows, the planted fault grant_keeps_ready
+     - tb_channel, quad_part's disturb rows, the static4 rows, tb_grant's grant_once row and the planted fault grant_keeps_ready
      - serious
-     - A grant clears READY, and only a new rising PON sets it again. In tb_channel at tt (schematic) READY falls 0.63 ns after VGN2 rises and stays below 0.05 V until PON falls, and the crossings record finds READY cleared by the grant and not set again, below half VDDL, at all eight crossings. quad_part, which holds one channel high across two VGN2 of the others, moves a holding channel's gp6 by at most 8.3 mV and its OUT by at most 6.2 mV (disturb rows, CI run, core extracted). The planted fault grant_keeps_ready ties the READY latch's grant inputs off. The generator then grants the same edge again and again, and tb_gp6_step's gate_stress_short row catches it. Its runs are the slowest of CI, since ngspice follows every repeated VGN2.
+     - A grant clears READY, and only a new rising PON sets it again. In tb_channel at tt (schematic) READY falls 0.63 ns after VGN2 rises and stays below 0.05 V until PON falls, and the crossings record finds READY cleared by the grant and not set again, below half VDDL, at all eight crossings. quad_part, which holds one channel high across two VGN2 of the others, moves a holding channel's gp6 by at most 8.3 mV and its OUT by at most 6.2 mV (disturb rows, CI run, core extracted). tb_grant holds one rising edge high for 500 ns and counts the VGN2 pulses that serve it, and the project row grant_once asks for exactly one at every corner of weylift. The planted fault grant_keeps_ready ties the READY latch's grant inputs off, so the generator grants the same edge again and again. Under it tb_grant counts 37 pulses at tt, 26 at slow and 46 at fast (`signoff sim` on a patched copy, schematic), and grant_once fails.
    * - 28
      - A latch that powers up set can start a VGN2 with IN low
      - latch_start rows of tb_latch_start and quad_latch_start

@@ -10,12 +10,6 @@ RECORD = ROOT / "doc" / "energy.md"
 PLOT = ROOT / "doc" / "plots" / "energy.png"
 CHECK_LOG = RUNS / "model_check" / "spec" / "model_check" / "tt_vpp_9.0" / "command.log"
 
-# corner, VDD, VDDL, parameter file and the tester's code in the model_check run that made that file
-CORNERS = (
-    ("tt", 1.8, 5.0, "model/parameters.txt", 2),
-    ("slow", 1.62, 4.5, "model/parameters_slow.txt", 3),
-    ("fast", 1.98, 5.5, "model/parameters_fast.txt", 1),
-)
 VPP = 9.0
 CLOAD = 20e-12
 HOLD_SECONDS = 1.0
@@ -146,7 +140,15 @@ def plot(curves, path=PLOT):
     plt.close(figure)
 
 
-def document(summaries, curves, holds, check, seconds, command):
+def corner_entry(text):
+    # corner:VDD:VDDL:parameter file:code, as the Makefile's ENERGY_CORNERS writes it
+    fields = text.split(":")
+    if len(fields) != 5 or not fields[0] or not fields[4].isdigit():
+        raise argparse.ArgumentTypeError(f"'{text}' is not corner:vdd:vddl:file:code")
+    return fields[0], int(fields[4])
+
+
+def document(summaries, curves, holds, check, seconds, command, codes):
     lines = [
         "# Energy record",
         "",
@@ -156,7 +158,9 @@ def document(summaries, curves, holds, check, seconds, command):
         "which compares the model with the whole part on transistors.",
         "",
         "The model runs at VPP 9 V into the specification's load of 20 pF in series with 2 kOhm, at the code that the "
-        "tester emulation picked in the model_check run that made each parameter file (tt 4, slow 5, fast 3). The random "
+        "tester emulation picked in the model_check run that made each parameter file ("
+        + ", ".join(f"{name} {code}" for name, code in codes)
+        + "). The random "
         "toggle record has 100,000 edges from a fixed seed. Each half period is drawn log-uniformly from 5 us to 50 ms, so "
         "the input periods span 10 us to 100 ms, and every 997th half period is a hold of 1 to 4 s.",
         "",
@@ -235,18 +239,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="energy.py", description="Write doc/energy.md and its plot from the runs of make energy.")
     parser.add_argument("--seconds", type=float, required=True, help="wall time of make energy")
     parser.add_argument("--step", action="append", nargs=2, metavar=("STEP", "COMMAND"), default=[], help="a step and its command")
+    parser.add_argument("--corner", action="append", type=corner_entry, required=True, help="corner:vdd:vddl:file:code of a run")
     arguments = parser.parse_args(argv)
+    names = [name for name, _ in arguments.corner]
     try:
-        summaries = {name: record_summary(RUNS / name / "record.txt") for name, *_ in CORNERS}
-        curves = {name: rates(RUNS / name / "rates.txt") for name, *_ in CORNERS}
-        holds = {name: hold(RUNS / name / "hold.txt") for name, *_ in CORNERS}
+        summaries = {name: record_summary(RUNS / name / "record.txt") for name in names}
+        curves = {name: rates(RUNS / name / "rates.txt") for name in names}
+        holds = {name: hold(RUNS / name / "hold.txt") for name in names}
         check = agreement()
     except RecordError as error:
         print(f"energy.py: {error}", file=sys.stderr)
         return 1
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     plot(curves)
-    RECORD.write_text(document(summaries, curves, holds, check, arguments.seconds, arguments.step))
+    RECORD.write_text(document(summaries, curves, holds, check, arguments.seconds, arguments.step, arguments.corner))
     return 0
 
 

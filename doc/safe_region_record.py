@@ -188,7 +188,7 @@ def record(found, rows, sides, lengths, seconds, command):
         "",
         "The sweep moves C1 and the gap from the end of the rising VGN1 to the start of VGN2, and judges the whole trimmed part at each point, "
         "after the safe timing region of the dynamic charge control paper (A low-power level-up shifter with dynamic charge control and break-before-make, Section III.A). "
-        "C1 is set by c1_side, the side of each of the level-up stage's three MIM units, and the gap by start_length, the gate length of the one-shot's VGN2 start-delay capacitor. "
+        "C1 is set by c1_side, the side of each of the level-up stage's three MIM units, and the gap by start_length, the gate length of the channel sequencer's start-delay capacitor, which sets READY. "
         f"The design point is a side of {DESIGN['c1_side']:g} um and a length of {DESIGN['start_length']:g} um. "
         "Each point runs the tester emulation at 27 C and nominal supplies with its own C1 and gap, then measures the part at the corner at the code picked, with trimmed_part's stimulus and measurement. "
         "C1 is measured at each corner on three separate units of the same side, and the gap is read through half VDDL on each rising edge, the shortest kept.",

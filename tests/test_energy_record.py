@@ -1,3 +1,4 @@
+import argparse
 import sys
 from pathlib import Path
 
@@ -74,3 +75,13 @@ def test_agreement_without_its_figures_fails():
 @pytest.mark.parametrize("watts, text", [(1.8e-4, "180 uW"), (5.4e-7, "540 nW"), (2e-3, "2 mW")])
 def test_power_text(watts, text):
     assert energy.power_text(watts) == text
+
+
+def test_corner_entry_reads_the_makefile_form():
+    assert energy.corner_entry("slow:1.62:4.5:model/parameters_slow.txt:5") == ("slow", 5)
+
+
+@pytest.mark.parametrize("text", ["slow:1.62:4.5:model/parameters_slow.txt", "slow:1.62:4.5:file:five", ":1.8:5.0:file:4"])
+def test_a_garbled_corner_entry_fails(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        energy.corner_entry(text)

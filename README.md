@@ -223,7 +223,7 @@ On a fresh machine with the tools above, `make signoff` runs the main job and `m
 
 ## Benches
 
-Block benches drive one block or a few with real neighbours. The times are the wall time of `make sim BENCH=NAME CORNER=tt` on this machine with nothing else running, for all VPP points of the bench (CONFIG=signoff/weylift_core.toml for tb_levelup and tb_outpair). tb_channel and tb_pulse were timed with one or two other runs beside them, and the other benches while the one-shot stood in place of the channel sequencer and the pulse generator.
+Block benches drive one block or a few with real neighbours. The times are the wall time of `make sim BENCH=NAME CORNER=tt` on this machine with nothing else running, for all VPP points of the bench (CONFIG=signoff/weylift_core.toml for tb_levelup and tb_outpair). tb_channel and tb_pulse were timed with one or two other runs beside them, tb_grant with nothing beside it, and the other benches while the one-shot stood in place of the channel sequencer and the pulse generator. tb_powerup was timed with runs of 120 us, which now end at 70 us.
 
 | Bench | Drives | Time at tt (s) |
 |---|---|---|
@@ -239,6 +239,7 @@ Block benches drive one block or a few with real neighbours. The times are the w
 | tb_static | the whole part, static VDD, VDDL and VPP current, VPP's block by block | 19 |
 | tb_glitch | the whole part, input pulses of 0.5 to 100 ns | 93 |
 | tb_powerup | the whole part, six supply orders with IN low and high | 184 |
+| tb_grant | the whole part, one rising edge held high for 500 ns, VGN2 pulses counted | 13 |
 
 ## Trim register
 

@@ -147,3 +147,7 @@ tb_latch_start holds the ready and grant latches and VGN2 set in the operating p
 ## Meter restore started by the trip latch
 
 A third restore, gated by the trip latch's own output, was tried to shorten the meter's reset. It pulled METER back above the trip as soon as the latch began to set, the latch let go, the replica took METER down again, and the generator oscillated with a period of about 2.2 ns while VGN2 stayed high. In model_check's fitting deck at tt, VPP 9 V and code 0, gp6 kept falling to about 2 V, 7 V below VPP, where its step should end about 3.3 V below VPP. The restore is now gated by VGN2 alone, which falls only after the trip latch has set, and the trip latch's reset waits for the restore detector.
+
+## A planted sequencing fault that outran CI
+
+The planted fault grant_keeps_ready was first caught by tb_gp6_step's gate_stress_short row. Under it the generator restarts about every 14 ns for as long as IN is high, and tb_gp6_step holds IN high for 10 us, so ngspice followed hundreds of VGN2 pulses and a run took 10 to 25 minutes. The fault check then ran past signoff's 60-minute limit and failed CI. tb_grant now holds one edge high for 500 ns and counts the VGN2 pulses that serve it, and the fault check needs one such run at each corner.
