@@ -226,7 +226,7 @@ Review of the four-channel plan
      - CI time
      - .ci/run, README
      - serious
-     - weylift4 runs at tt, slow, fast and slow_hot without mismatch, CI runs only the patterns that carry rows, and the offset sweep is the make target `make offsets`. The CI time of each configuration is in the README. The planted sequencing fault made the clean-clone run longer than the 35 minutes aimed at, which stays open in signoff/pending.
+     - weylift4 runs at tt, slow, fast and slow_hot without mismatch, CI runs only the patterns that carry rows, and the offset sweep is the make target `make offsets`. The CI time of each configuration is in the README. The clean-clone run took 41 minutes against the 35 minutes aimed at, which stays open in signoff/pending.
    * - 30
      - The static row for four channels
      - static4_in_low and static4_in_high rows of quad_static

@@ -17,6 +17,9 @@ class TableError(Exception):
 
 
 def worst(values, row):
+    if "min" in row and "max" in row:
+        # the value that lies furthest past either bound, or nearest to one when all lie inside
+        return max(values, key=lambda value: max(value - row["max"], row["min"] - value))
     if "min" in row:
         return min(values)
     if "max" in row:
@@ -46,6 +49,8 @@ def status(values, row):
 
 def limit(row):
     unit = row.get("unit", "")
+    if "max" in row and "min" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
     if "max" in row:
         return f"at most {row['max']:g} {unit}".strip()
     if "min" in row:

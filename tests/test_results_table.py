@@ -23,6 +23,28 @@ def test_worst_of_a_min_row_in_either_order(values):
     assert table.status(values, row) == "missed"
 
 
+@pytest.mark.parametrize("values", [[1.0, 46.0, 1.0], [46.0, 1.0, 1.0]])
+def test_worst_of_a_two_sided_row_above_it_in_either_order(values):
+    row = {"min": 1, "max": 1}
+    assert table.worst(values, row) == 46.0
+    assert table.status(values, row) == "missed"
+
+
+@pytest.mark.parametrize("values", [[0.0, 1.0], [1.0, 0.0]])
+def test_worst_of_a_two_sided_row_below_it_in_either_order(values):
+    row = {"min": 1, "max": 1}
+    assert table.worst(values, row) == 0.0
+    assert table.status(values, row) == "missed"
+
+
+@pytest.mark.parametrize("values", [[3.0, 9.5, 6.0], [9.5, 6.0, 3.0]])
+def test_worst_of_a_two_sided_row_inside_it_is_nearest_a_bound(values):
+    row = {"min": 2, "max": 10}
+    assert table.worst(values, row) == 9.5
+    assert table.status(values, row) == "met"
+    assert table.limit({**row, "unit": "V"}) == "2 to 10 V"
+
+
 def test_a_value_at_the_limit_is_met():
     assert table.status([250.0], {"max": 250}) == "met"
     assert table.status([250.1], {"max": 250}) == "missed"

@@ -303,17 +303,17 @@ The code that each corner's part takes, and the spread over its 10 mismatch samp
 
 The trim inputs set which legs each rising edge's VGN2 enables, so a new code takes effect on the next rising edge of IN, and the level set by an earlier edge stays until then. A trim translator settles within 9.819 ns of a TRIM edge, at the slow_hot crossing (tb_translator, schematic, crossings record). Change TRIM only while IN is low.
 
-At a fixed code the gp6 step moves by up to 0.775 V over VPP 6 to 9 V, VDDL 4.5 to 5.5 V and 0 to 70 C at the ff process, and by up to 0.598 V with VDDL alone (ss), against an aim of 0.3 V (`make gp6-step`, schematic, gp6 step record).
+At a fixed code the gp6 step moves by up to 0.776 V over VPP 6 to 9 V, VDDL 4.5 to 5.5 V and 0 to 70 C at the ff process, and by up to 0.552 V with VDDL alone (ss), against an aim of 0.3 V (`make gp6-step`, schematic, gp6 step record).
 
 ## Safe timing region
 
-The sweep of C1 against the gap from the end of the rising VGN1 to the start of VGN2 judges the whole trimmed part at each point, on the schematic without mismatch (`signoff sim benches/safe_region.toml safe_region --corner tt,slow,fast --at vpp=6,9 --at c1_side=12.75,18.09,22.2,27,28.71 --at start_length=2,4,7,10,13 --schematic --samples 0 -j 2 --out build/safe_region`, safe-region record). Every point with a C1 at or above the smallest safe value is safe over the whole range of gaps swept.
+The sweep of C1 against the gap from the end of the rising VGN1 to the start of VGN2 judges the whole trimmed part at each point, on the schematic without mismatch (`signoff sim benches/safe_region.toml safe_region --corner tt,slow,fast --at vpp=6,9 --at c1_side=12.75,18.09,22.2,27,28.71 --at start_length=2,4,7,10,13 --schematic --samples 0 -j 6 --out build/safe_region`, safe-region record). Every point with a C1 at or above the smallest safe value is safe over the whole range of gaps swept.
 
 | Corner | Smallest safe C1 (pF) | Gaps swept (ns) | Design C1 (pF) | Design gap (ns) | Design point |
 |---|---|---|---|---|---|
-| tt | 3 | -1.93 to 9.7 | 4.425 | 3.36 | safe |
-| slow | 3.37 | -2.12 to 10.5 | 4.968 | 3.648 | safe |
-| fast | 2.65 | -1.92 to 9.63 | 3.91 | 3.321 | safe |
+| tt | 3 | -1.69 to 9.75 | 4.425 | 3.508 | safe |
+| slow | 3.37 | -1.81 to 10.7 | 4.968 | 3.9 | safe |
+| fast | 2.65 | -1.69 to 9.63 | 3.91 | 3.443 | safe |
 
 ![Safe region](plots/safe_region.png)
 
@@ -325,9 +325,9 @@ Charge and energy per edge:
 
 | Corner | Edges | Time simulated | VPP charge | Rising edge | Falling edge | Energy a cycle | Beyond Cload*VPP | Average power |
 |---|---|---|---|---|---|---|---|---|
-| tt | 100,000 | 814 s | 33.7 uC | 198.3 pC, 1.78 nJ | 2.52 pC, 0.0227 nJ | 1.81 nJ | 20.8 pC | 373 nW |
-| slow | 100,000 | 814 s | 33.7 uC | 199.1 pC, 1.79 nJ | 2.58 pC, 0.0232 nJ | 1.82 nJ | 21.7 pC | 373 nW |
-| fast | 100,000 | 814 s | 34.2 uC | 196.3 pC, 1.77 nJ | 3.76 pC, 0.0338 nJ | 1.8 nJ | 20.0 pC | 378 nW |
+| tt | 100,000 | 814 s | 33.7 uC | 198.1 pC, 1.78 nJ | 3.20 pC, 0.0288 nJ | 1.81 nJ | 21.3 pC | 373 nW |
+| slow | 100,000 | 814 s | 33.8 uC | 199.2 pC, 1.79 nJ | 3.01 pC, 0.0271 nJ | 1.82 nJ | 22.2 pC | 373 nW |
+| fast | 100,000 | 814 s | 34.2 uC | 197.3 pC, 1.78 nJ | 3.14 pC, 0.0283 nJ | 1.8 nJ | 20.4 pC | 378 nW |
 
 Average power against toggle rate:
 
@@ -337,21 +337,21 @@ Average power against toggle rate:
 | 3 | 252 nW | 251 nW | 257 nW |
 | 10 | 264 nW | 264 nW | 270 nW |
 | 30 | 300 nW | 300 nW | 306 nW |
-| 100 | 427 nW | 427 nW | 432 nW |
-| 300 | 788 nW | 790 nW | 792 nW |
-| 1000 | 2.05 uW | 2.06 uW | 2.05 uW |
-| 3000 | 5.66 uW | 5.69 uW | 5.65 uW |
-| 10000 | 18.3 uW | 18.4 uW | 18.2 uW |
-| 30000 | 54.4 uW | 54.7 uW | 54.2 uW |
-| 100000 | 181 uW | 182 uW | 180 uW |
+| 100 | 427 nW | 428 nW | 432 nW |
+| 300 | 789 nW | 791 nW | 793 nW |
+| 1000 | 2.06 uW | 2.06 uW | 2.05 uW |
+| 3000 | 5.68 uW | 5.7 uW | 5.66 uW |
+| 10000 | 18.3 uW | 18.4 uW | 18.3 uW |
+| 30000 | 54.6 uW | 54.8 uW | 54.3 uW |
+| 100000 | 181 uW | 182 uW | 181 uW |
 
 Holds:
 
 | Corner | Holds of 1 s or more | Largest droop in a hold | Droop rate | Longest hold to 250 mV at 1 mA | Gate drive then |
 |---|---|---|---|---|---|
-| tt | 50 | 3311 mV | 1.1 mV/ms | 1.27 s | 3.392 to 1.986 V |
-| slow | 50 | 2820 mV | 0.94 mV/ms | 1.38 s | 3.270 to 1.972 V |
-| fast | 50 | 3519 mV | 16.1 mV/ms | 90 ms | 3.519 to 2.069 V |
+| tt | 50 | 3481 mV | 1.23 mV/ms | 1.22 s | 3.481 to 1.986 V |
+| slow | 50 | 2769 mV | 0.923 mV/ms | 1.51 s | 3.366 to 1.972 V |
+| fast | 50 | 3630 mV | 17.7 mV/ms | 88 ms | 3.630 to 2.072 V |
 
 The model keeps the net leakage on gp6 of the first 10 ms after an edge, which is larger than later in a hold, so its longest holds are shorter than the transistor figures under Long holds.
 
@@ -363,20 +363,20 @@ In the OUT-high state the net leakage on gp6 is a pull-up, so a long hold weaken
 
 | Corner | VPP (V) | Code | Longest OUT-high time | Limited by |
 |---|---|---|---|---|
-| fast | 10 | 1 | 55.4 ms | drop |
-| fast | 9 | 1 | 58.7 ms | drop |
-| slow | 10 | 3 | 510 ms | drop |
-| slow | 9 | 3 | 6.5 s | drop |
-| tt | 10 | 2 | 715 ms | drop |
+| fast | 10 | 1 | 56.2 ms | drop |
+| fast | 9 | 1 | 59.7 ms | drop |
+| slow | 10 | 3 | 512 ms | drop |
+| slow | 9 | 3 | 6.51 s | drop |
+| tt | 10 | 2 | 717 ms | drop |
 | tt | 9 | 2 | 2.07 s | drop |
-| fast_cold | 9 | 1 | 5.18 s | drop |
-| fast_hot_low | 9 | 1 | 34.1 ms | drop |
-| fast_passives_high | 9 | 2 | 77.4 ms | drop |
+| fast_cold | 9 | 1 | 5.27 s | drop |
+| fast_hot_low | 9 | 1 | 35.6 ms | drop |
+| fast_passives_high | 9 | 2 | 76.5 ms | drop |
 | fs | 9 | 2 | 2.09 s | drop |
-| sf | 9 | 2 | 617 ms | drop |
-| slow_cold_high | 9 | 3 | 15 s | drop |
+| sf | 9 | 2 | 620 ms | drop |
+| slow_cold_high | 9 | 3 | 14.9 s | drop |
 | slow_hot | 9 | 3 | 152 ms | drop |
-| slow_passives_low | 9 | 3 | 5.33 s | drop |
+| slow_passives_low | 9 | 3 | 5.5 s | drop |
 
 ## Input pulses
 
@@ -464,12 +464,11 @@ Other open items in signoff/pending:
 
 | Item | Reason |
 |---|---|
-| review:gp6_step_movement | the gp6 step at code 3 moves by up to 0.775 V against the design review's 0.3 V aim (doc/gp6_step.md, schematic), 0.58 V of it through VDDL, and stays above the aim in three recorded attempts (doc/attempts/gp6_step_movement-1.md, -2.md, -3.md), since the VPP term alone is 0.23 V |
+| review:gp6_step_movement | the gp6 step at code 3 moves by up to 0.776 V against the design review's 0.3 V aim (doc/gp6_step.md, schematic), up to 0.55 V of it through VDDL, and stays above the aim in three recorded attempts (doc/attempts/gp6_step_movement-1.md, -2.md, -3.md), since the VPP term alone is 0.30 to 0.34 V |
 | weylift4:spec:model_delay4 | the real-number model has one channel, so quad_model_check, which would compare a four-channel model with weylift4's transistors, is not built |
 | drawn_blocks | the translators, the dead-time block, the channel sequencer and the pulse generator are simulated from their schematics with estimated wire loads, and findings 32 to 37 of the design review (ring straps, the output pair's collector ring, derived coordinates, the meter's placement, GP6 over gp4, the meter capacitor's area) wait for their drawing |
 | assembled_tops | the assembled layouts of weylift and weylift4, their own analog configurations with a function row on the whole extracted macro, and their LEF abstracts are not built |
 | review:wait_margin_slow_hot | the second channel's worst rising delay in the offset sweep is 55.1 ns at slow_hot, offset 1 ns (doc/wait.md, schematic), 4.9 ns inside the specification's 60 ns against the 5 ns margin aimed at. The wait is the rest of the first VGN2, 20.5 ns wide at slow_hot because it is the meter replica's discharge of its capacitor to the trip. A narrower VGN2 needs a smaller meter capacitor with more units in every leg, a redraw of the level-up stage |
-| records_one_shot | doc/safe_region.md, doc/gp6_step.md, doc/long_hold.md and doc/energy.md were made with the one-shot's cells before the channel sequencer and the pulse generator replaced it, and make safe-region, make gp6-step, make long-hold and make energy have not been run on the new cells, whose model parameters now give the codes tt 4, slow 5 and fast 3 |
-| ci_time | the clean-clone CI run takes well over the 35 minutes aimed at, because the planted fault grant_keeps_ready restarts the pulse generator every few tens of nanoseconds and ngspice follows each VGN2 in tb_gp6_step, over 20 minutes a run at the fast corner. A sequencing fault that a shorter run catches is not built, and tb_powerup and tb_glitch have not been shortened |
+| ci_time | the clean-clone CI run took 41 minutes (2,479 s) against the 35 minutes aimed at. Its runs keep the eight cores busy with about 18,600 s of single-threaded simulation, a third of it weylift's 77 trimmed_part runs and nearly a third weylift4's runs. tb_powerup's runs were shortened from 120 to 70 us, and tb_glitch was not shortened, since its rows read each of its pulse widths 2 us after the pulse |
 
 The plots are made by `python3 doc/plots.py` from the same weylift run, on the netlists that the run simulated, and the layout pictures by `make layout`.
