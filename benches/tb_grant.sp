@@ -15,8 +15,8 @@ cload load 0 20p
 
 .control
 save v(xdut.vgn2) v(xdut.ready) v(vpp) v(xdut.gp6) v(out) v(vddl)
-* The edge's own VGN2 ends near 125 ns at tt and 130 ns at slow, and a generator that serves the edge again restarts
-* about every 21 ns, so 500 ns of high input shows a repeat many times over.
+* A generator that serves the edge again restarts about every 14 ns at tt, so 500 ns of high input shows a repeat
+* many times over, while a run under the repeats stays short.
 tran 1n 600n
 let vgn2_wave = v(xdut.vgn2)
 let vgn2_half = v(vddl)[0]/2

@@ -152,16 +152,6 @@ def number(value):
     return f"{value:.4g}"
 
 
-def limit_text(row):
-    if "max" in row and "min" in row:
-        return f"{row['min']:g} to {row['max']:g}"
-    if "max" in row:
-        return f"at most {row['max']:g}"
-    if "min" in row:
-        return f"at least {row['min']:g}"
-    return "printed"
-
-
 def values_at(runs, figure, corner, vpp, samples=False, missing=None):
     # with a missing set, a figure that a run did not print is noted there instead of failing
     found = []
@@ -361,7 +351,7 @@ def characteristics(configuration, items, corners, typical="tt"):
             row = covering_row(configuration.rows, item.bench, item.figure, vpp, corners)
             point = "" if item.figure in NOMINAL_FIGURES else f"VPP {vpp:g} V"
             condition = ", ".join(part for part in (item.condition, point) if part)
-            limit = limit_text(row) if row else ""
+            limit = results.bounds(row) if row else ""
             if len(pairs) == len(corners):
                 middle = [number(dict((corner, value) for value, corner in pairs)[typical])] if typical else []
                 low, high = extreme(pairs, min), extreme(pairs, max)
@@ -385,7 +375,7 @@ def mismatch(configuration, items, corners):
             row = covering_row(configuration.rows, item.bench, item.figure, vpp, corners, samples=True)
             if row is None:
                 row = covering_row(configuration.rows, item.bench, item.figure, vpp, corners, samples=True, stretch=True)
-            limit = limit_text(row) if row else ""
+            limit = results.bounds(row) if row else ""
             condition = item.condition if item.figure in NOMINAL_FIGURES else f"{item.condition}, VPP {vpp:g} V"
             lines.append(f"| {item.parameter} | {condition} | " + " | ".join(spans) + f" | {item.unit} | {limit} |")
     return lines
@@ -408,7 +398,7 @@ def stretch_table(configuration, items, corner, vpp):
         row = covering_row(configuration.rows, item.bench, item.figure, vpp, [corner], stretch=True)
         name, status = "", ""
         if row:
-            name = f"{row['name']}, {limit_text(row)}"
+            name = f"{row['name']}, {results.bounds(row)}"
             status = results.status(found, row)
         value = number(found[0]) if found else NOT_IN_RUN
         lines.append(f"| {item.parameter} | {item.condition} | {value} | {item.unit} | {name} | {status} |")
@@ -419,7 +409,7 @@ def stretch_table(configuration, items, corner, vpp):
             continue
         found = values_at(runs, item.figure, corner, vpp, samples=True, missing=configuration.missing)
         value = f"{number(min(found))} to {number(max(found))}" if found else NOT_IN_RUN
-        lines.append(f"| {item.parameter} | {item.condition}, {len(runs)} mismatch samples | {value} | {item.unit} | {row['name']}, {limit_text(row)} | {results.status(found, row)} |")
+        lines.append(f"| {item.parameter} | {item.condition}, {len(runs)} mismatch samples | {value} | {item.unit} | {row['name']}, {results.bounds(row)} | {results.status(found, row)} |")
     return lines
 
 
@@ -473,7 +463,7 @@ def unmet(configurations, pending):
             used.add(key)
             kind = " (stretch)" if row.get("stretch") else ""
             reason = pending.get(key, "a stretch row, which gates nothing" if row.get("stretch") else "not listed")
-            limit = f"{limit_text(row)} {row.get('unit', '')}".strip()
+            limit = f"{results.bounds(row)} {row.get('unit', '')}".strip()
             lines.append(f"| {configuration.name} | {row['name']}{kind} | {limit} | {figure} | {where} | {state} | {reason} |")
     others = [f"| {key} | {reason} |" for key, reason in pending.items() if key not in used]
     return lines, others
@@ -493,7 +483,7 @@ def row_section(configuration, benches, what):
         found = [configuration.values.get((row["name"], corner), []) for corner in corners]
         every = [value for values in found for value in values]
         cells = " | ".join(results.cell(values, row, corner) for values, corner in zip(found, corners))
-        limit = f"{limit_text(row)} {row.get('unit', '')}".strip()
+        limit = f"{results.bounds(row)} {row.get('unit', '')}".strip()
         lines.append(f"| {row['name']} | {row.get('about', '')} | {cells} | {limit} | {results.status(every, row)} | {results.netlist(kinds[row['name']])} |")
     return lines
 

@@ -47,15 +47,20 @@ def status(values, row):
     return "met" if met else "missed"
 
 
-def limit(row):
-    unit = row.get("unit", "")
+def bounds(row):
     if "max" in row and "min" in row:
-        return f"{row['min']:g} to {row['max']:g} {unit}".strip()
+        return f"{row['min']:g} to {row['max']:g}"
     if "max" in row:
-        return f"at most {row['max']:g} {unit}".strip()
+        return f"at most {row['max']:g}"
     if "min" in row:
-        return f"at least {row['min']:g} {unit}".strip()
+        return f"at least {row['min']:g}"
     return "printed"
+
+
+def limit(row):
+    if "max" not in row and "min" not in row:
+        return "printed"
+    return f"{bounds(row)} {row.get('unit', '')}".strip()
 
 
 def netlist(kinds):

@@ -23,17 +23,10 @@ def test_worst_of_a_min_row_in_either_order(values):
     assert table.status(values, row) == "missed"
 
 
-@pytest.mark.parametrize("values", [[1.0, 46.0, 1.0], [46.0, 1.0, 1.0]])
-def test_worst_of_a_two_sided_row_above_it_in_either_order(values):
+@pytest.mark.parametrize("values, outside", [([1.0, 46.0, 1.0], 46.0), ([46.0, 1.0, 1.0], 46.0), ([0.0, 1.0], 0.0), ([1.0, 0.0], 0.0)])
+def test_worst_of_a_two_sided_row_outside_it_in_either_order(values, outside):
     row = {"min": 1, "max": 1}
-    assert table.worst(values, row) == 46.0
-    assert table.status(values, row) == "missed"
-
-
-@pytest.mark.parametrize("values", [[0.0, 1.0], [1.0, 0.0]])
-def test_worst_of_a_two_sided_row_below_it_in_either_order(values):
-    row = {"min": 1, "max": 1}
-    assert table.worst(values, row) == 0.0
+    assert table.worst(values, row) == outside
     assert table.status(values, row) == "missed"
 
 
