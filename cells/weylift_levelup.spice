@@ -31,11 +31,11 @@ xm5_15 GP6 gp4 VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd
 
 * kick
 * The end of the rising VGN1 lifts gp4 to VPP through this capacitor, so M5 is off before the legs start; nothing on the VPP side can, since gp6 is still at VPP and the release is off.
-* Two stacked units in series keep each under the 5.0 V MIM rating, since gp4 stands up to 6.2 V above KICK after a falling edge at the fast corner. Each is twice the single unit's area, so the series pair gives the single unit's 250 fF.
+* The series pair divides the voltage only while the middle plate keeps its power-up charge. The diode takes the plate to VSS at rest, so the upper unit then holds nearly VPP, beyond the kit's 5.0 V MIM rating. Each unit is twice the single unit's area, so the series pair gives the single unit's 250 fF.
 * upper unit's top plate on gp4, so the lower unit's substrate capacitance loads the driven KICK
 xkick_upper gp4 kick_middle sky130_fd_pr__cap_mim_m3_2 w=15.5 l=15.5
 xkick_lower kick_middle KICK sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-* The plates between the units have no other DC path. A minimum diffusion diode to VSS defines them in the operating point and leaks femtoamps, far below the series pair's own division.
+* The plates between the units have no other DC path. A minimum diffusion diode to VSS defines them in the operating point and leaks femtoamps, and it clamps them whenever KICK falls.
 dkick_middle VSS kick_middle sky130_fd_pr__diode_pw2nd_11v0 area=0.2025 pj=1.8
 
 * leakage keeper

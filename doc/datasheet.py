@@ -314,11 +314,11 @@ PULSES = [
 ]
 
 POWERUP = [
-    Item("tb_powerup", "powerup_m6_on_ns", "Time the output PMOS gate drive exceeds 0.4 V", "IN low, worst of six orders", "ns"),
-    Item("tb_powerup", "powerup_out_glitch_v", "Highest OUT", "IN low, worst of six orders", "V"),
-    Item("tb_powerup", "powerup_stress_v", "Gate stress", "IN low and high, worst of six orders", "V"),
-    Item("tb_powerup", "powerup_low_ok", "Orders that leave OUT low", "IN low, of six", ""),
-    Item("tb_powerup", "powerup_high_ok", "Orders that leave OUT high", "IN high, of six", ""),
+    Item("tb_powerup", "powerup_m6_on_ns", "Time the output PMOS gate drive exceeds 0.4 V", "IN low, worst of six orders, 10 us ramps, code 3", "ns"),
+    Item("tb_powerup", "powerup_out_glitch_v", "Highest OUT", "IN low, worst of six orders, 10 us ramps, code 3", "V"),
+    Item("tb_powerup", "powerup_stress_v", "Gate stress", "IN low and high, worst of six orders, 10 us ramps, code 3", "V"),
+    Item("tb_powerup", "powerup_low_ok", "Orders that leave OUT low", "IN low, of six, 10 us ramps, code 3", ""),
+    Item("tb_powerup", "powerup_high_ok", "Orders that leave OUT high", "IN high, of six, 10 us ramps, code 3", ""),
 ]
 
 MISMATCH = [
@@ -715,7 +715,9 @@ def document(runs_folder, root=ROOT, allow_missing=False):
         "| VDD, VDDL | 5.5 | V | gates tied to the supply with their sources near VSS |",
         f"| VPP | {stretch_vpp:g} | V | the highest VPP simulated, at the {' and '.join(stretch_corners)} corner, where the output edge's overshoot takes the largest drain-source voltage beyond VPP |",
         "",
-        "VDDL has no margin above its operating maximum, as the largest gate-source voltage under Device stress shows. No row checks the voltage across the MIM capacitors (C1, the kick capacitor and the meter capacitor) against the kit's rating for cap_mim_m3_1.",
+        "VDDL has no margin above its operating maximum, as the largest gate-source voltage under Device stress shows. Device stress covers the level-up stage and the output pair. In the channel sequencer the gates on start_late_b pass 5.5 V for a fraction of a nanosecond at its edges at typical and high VDDL (failing), because the long-channel inverter that drives it swings past its rails.",
+        "",
+        results.NOTES["mim_voltage"],
         "",
     ]
 
@@ -738,6 +740,10 @@ def document(runs_folder, root=ROOT, allow_missing=False):
         "",
     ]
     out += characteristics(main, TIMING, corners)
+    out += [
+        "",
+        "The edges of trimmed_part follow earlier cycles. The first falling edge after a long rest with IN low, with the kick capacitor's middle plate at VSS, returns gp6 later, so its break-before-make is shorter, below 2 ns at the slow corner with high supplies (failing), and M6's gate drive as M3 turns on is larger, within 0.4 V.",
+    ]
     out += ["", "![Rising and falling edge at tt and VPP 9 V](plots/edges_tt.png)", ""]
     out += ["### Output", ""]
     out += characteristics(main, OUTPUT, corners)
@@ -834,10 +840,14 @@ def document(runs_folder, root=ROOT, allow_missing=False):
         "",
         "## Power-up",
         "",
-        "IN must stay low until VDD, VDDL and VPP are all valid and the trim code is applied, and OUT is defined from the first input edge after that. With VDD absent every translator output rests low, so neither IN nor a trim bit can start a sequence, and gp6 follows VPP through C1. With IN high during power-up OUT may end high or low. tb_powerup ramps the supplies in each of the six orders at code 3.",
+        "IN must stay low until VDD, VDDL and VPP are all valid and the trim code is applied, and OUT is defined from the first input edge after that. With VDD absent every translator output rests low, so neither IN nor a trim bit can start a sequence, and gp6 follows VPP through C1. tb_powerup ramps each supply over 10 us, one after another, in each of the six orders at code 3. With IN high during power-up OUT may end high or low. With IN high while VDDL rises, the legs can empty gp6 before the pulse generator ends VGN2, and at higher codes or slower ramps the gate stress passes 5.4 V and M6's 5.5 V gate rating (failing). IN must therefore stay low during power-up to avoid damage, not only for a defined OUT. With IN low and VDDL rising last over 100 us or more, OUT can rise above 0.5 V (failing) until VDDL drives GN3.",
         "",
     ]
     out += characteristics(main, POWERUP, corners)
+    out += [
+        "",
+        "A supply that drops out of its range and returns starts a new power-up. OUT is defined again from the first input edge after all three supplies are valid, so with IN held high through a VPP drop OUT returns low.",
+    ]
 
     out += ["", "## Layout", "", f"From the {core.name} run, which checks the drawn cells alone:", ""]
     out += layout(core)

@@ -11,6 +11,12 @@ CONFIGURATIONS = ["weylift", "weylift_crossings", "weylift_core", "weylift4"]
 
 EXTRACTED = re.compile(r"^\* (\S+), extracted by ")
 
+# printed under each table that holds the row, and taken by the datasheet
+NOTES = {
+    "mim_voltage": "mim_voltage is taken from a run that starts with the supplies ramped from zero. After a rest the kick capacitor's upper unit holds nearly VPP, beyond the kit's 5.0 V MIM rating (failing).",
+    "mim_voltage4": "mim_voltage4 is taken from a run that starts with the supplies ramped from zero. After a rest each channel's kick capacitor holds nearly VPP across its upper unit, beyond the kit's 5.0 V MIM rating (failing).",
+}
+
 
 class TableError(Exception):
     pass
@@ -178,6 +184,10 @@ def table(rows, values, kinds, corners):
     return lines
 
 
+def notes(rows):
+    return [NOTES[row["name"]] for row in rows if row["name"] in NOTES]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="results_table.py", description="Print the README's results tables from the sign-off runs.")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff", help="folder that holds one sign-off run a configuration")
@@ -190,6 +200,7 @@ def main(argv=None):
             rows, corners = rows_of(name)
             configuration, _ = configuration_of(name)
             output += [f"### {name}", ""] + table(rows, values, run_kinds(spec, rows, kinds, configuration), corners) + [""]
+            output += [line for note in notes(rows) for line in (note, "")]
     except TableError as error:
         print(f"results_table.py: {error}", file=sys.stderr)
         return 1

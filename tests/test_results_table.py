@@ -72,6 +72,12 @@ def test_table_line_known_answer():
     assert lines[2] == "| drop_trimmed | at most 250 mV | 152.4 | not run | 165.5 | met | extracted |"
 
 
+def test_a_note_follows_only_the_table_that_holds_its_row():
+    assert table.notes([{"name": "drop_trimmed"}, {"name": "mim_voltage"}]) == [table.NOTES["mim_voltage"]]
+    assert table.notes([{"name": "mim_voltage4"}]) == [table.NOTES["mim_voltage4"]]
+    assert table.notes([{"name": "drop_trimmed"}]) == []
+
+
 @pytest.mark.parametrize("name", ["garbled.csv", "no_netlist.csv", "absent.csv"])
 def test_a_garbled_or_missing_file_fails(name):
     with pytest.raises(table.TableError):

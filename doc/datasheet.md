@@ -51,7 +51,9 @@ Every transistor is a sky130 g5v0d10v5 device, and the supplies' ratings follow 
 | VDD, VDDL | 5.5 | V | gates tied to the supply with their sources near VSS |
 | VPP | 10 | V | the highest VPP simulated, at the slow corner, where the output edge's overshoot takes the largest drain-source voltage beyond VPP |
 
-VDDL has no margin above its operating maximum, as the largest gate-source voltage under Device stress shows. No row checks the voltage across the MIM capacitors (C1, the kick capacitor and the meter capacitor) against the kit's rating for cap_mim_m3_1.
+VDDL has no margin above its operating maximum, as the largest gate-source voltage under Device stress shows. Device stress covers the level-up stage and the output pair. In the channel sequencer the gates on start_late_b pass 5.5 V for a fraction of a nanosecond at its edges at typical and high VDDL (failing), because the long-channel inverter that drives it swings past its rails.
+
+mim_voltage is taken from a run that starts with the supplies ramped from zero. After a rest the kick capacitor's upper unit holds nearly VPP, beyond the kit's 5.0 V MIM rating (failing).
 
 ## Operating conditions
 
@@ -105,6 +107,8 @@ Min and max are over the tt, slow, fast corners of the weylift run, with the cor
 | Break-before-make, falling edge | gp6 within 0.4 V of VPP to GN3 at 0.5 V, VPP 9 V | 3.972 (slow) | 4.074 | 4.269 (fast) | ns | at least 2 | trimmed_part | core extracted |
 | Break-before-make, rising edge | GN3 below 0.5 V to gp6 at VPP minus 1 V, VPP 6 V | 17.81 (fast) | 19 | 22.52 (slow) | ns | at least 2 | trimmed_part | core extracted |
 | Break-before-make, rising edge | GN3 below 0.5 V to gp6 at VPP minus 1 V, VPP 9 V | 17.63 (fast) | 18.51 | 21.26 (slow) | ns | at least 2 | trimmed_part | core extracted |
+
+The edges of trimmed_part follow earlier cycles. The first falling edge after a long rest with IN low, with the kick capacitor's middle plate at VSS, returns gp6 later, so its break-before-make is shorter, below 2 ns at the slow corner with high supplies (failing), and M6's gate drive as M3 turns on is larger, within 0.4 V.
 
 ![Rising and falling edge at tt and VPP 9 V](plots/edges_tt.png)
 
@@ -403,20 +407,22 @@ tb_glitch drives high and low input pulses of 0.5, 1, 2, 3, 5, 8, 12, 15, 20, 25
 
 ## Power-up
 
-IN must stay low until VDD, VDDL and VPP are all valid and the trim code is applied, and OUT is defined from the first input edge after that. With VDD absent every translator output rests low, so neither IN nor a trim bit can start a sequence, and gp6 follows VPP through C1. With IN high during power-up OUT may end high or low. tb_powerup ramps the supplies in each of the six orders at code 3.
+IN must stay low until VDD, VDDL and VPP are all valid and the trim code is applied, and OUT is defined from the first input edge after that. With VDD absent every translator output rests low, so neither IN nor a trim bit can start a sequence, and gp6 follows VPP through C1. tb_powerup ramps each supply over 10 us, one after another, in each of the six orders at code 3. With IN high during power-up OUT may end high or low. With IN high while VDDL rises, the legs can empty gp6 before the pulse generator ends VGN2, and at higher codes or slower ramps the gate stress passes 5.4 V and M6's 5.5 V gate rating (failing). IN must therefore stay low during power-up to avoid damage, not only for a defined OUT. With IN low and VDDL rising last over 100 us or more, OUT can rise above 0.5 V (failing) until VDDL drives GN3.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Bench | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Time the output PMOS gate drive exceeds 0.4 V | IN low, worst of six orders, VPP 6 V | 0 | 0 | 0 | ns | at most 1 | tb_powerup | core extracted |
-| Time the output PMOS gate drive exceeds 0.4 V | IN low, worst of six orders, VPP 9 V | 0 | 0 | 0 | ns | at most 1 | tb_powerup | core extracted |
-| Highest OUT | IN low, worst of six orders, VPP 6 V | 0.01435 (fast) | 0.01449 | 0.01457 (slow) | V | at most 0.5 | tb_powerup | core extracted |
-| Highest OUT | IN low, worst of six orders, VPP 9 V | 0.1047 (fast) | 0.1073 | 0.1098 (slow) | V | at most 0.5 | tb_powerup | core extracted |
-| Gate stress | IN low and high, worst of six orders, VPP 6 V | 3.263 (fast) | 3.591 | 3.783 (slow) | V | at most 5.4 | tb_powerup | core extracted |
-| Gate stress | IN low and high, worst of six orders, VPP 9 V | 4.737 (fast) | 4.995 | 5.133 (slow) | V | at most 5.4 | tb_powerup | core extracted |
-| Orders that leave OUT low | IN low, of six, VPP 6 V | 6 | 6 | 6 |  |  | tb_powerup | core extracted |
-| Orders that leave OUT low | IN low, of six, VPP 9 V | 6 | 6 | 6 |  |  | tb_powerup | core extracted |
-| Orders that leave OUT high | IN high, of six, VPP 6 V | 4 | 4 | 4 |  |  | tb_powerup | core extracted |
-| Orders that leave OUT high | IN high, of six, VPP 9 V | 4 | 4 | 4 |  |  | tb_powerup | core extracted |
+| Time the output PMOS gate drive exceeds 0.4 V | IN low, worst of six orders, 10 us ramps, code 3, VPP 6 V | 0 | 0 | 0 | ns | at most 1 | tb_powerup | core extracted |
+| Time the output PMOS gate drive exceeds 0.4 V | IN low, worst of six orders, 10 us ramps, code 3, VPP 9 V | 0 | 0 | 0 | ns | at most 1 | tb_powerup | core extracted |
+| Highest OUT | IN low, worst of six orders, 10 us ramps, code 3, VPP 6 V | 0.01435 (fast) | 0.01449 | 0.01457 (slow) | V | at most 0.5 | tb_powerup | core extracted |
+| Highest OUT | IN low, worst of six orders, 10 us ramps, code 3, VPP 9 V | 0.1047 (fast) | 0.1073 | 0.1098 (slow) | V | at most 0.5 | tb_powerup | core extracted |
+| Gate stress | IN low and high, worst of six orders, 10 us ramps, code 3, VPP 6 V | 3.263 (fast) | 3.591 | 3.783 (slow) | V | at most 5.4 | tb_powerup | core extracted |
+| Gate stress | IN low and high, worst of six orders, 10 us ramps, code 3, VPP 9 V | 4.737 (fast) | 4.995 | 5.133 (slow) | V | at most 5.4 | tb_powerup | core extracted |
+| Orders that leave OUT low | IN low, of six, 10 us ramps, code 3, VPP 6 V | 6 | 6 | 6 |  |  | tb_powerup | core extracted |
+| Orders that leave OUT low | IN low, of six, 10 us ramps, code 3, VPP 9 V | 6 | 6 | 6 |  |  | tb_powerup | core extracted |
+| Orders that leave OUT high | IN high, of six, 10 us ramps, code 3, VPP 6 V | 4 | 4 | 4 |  |  | tb_powerup | core extracted |
+| Orders that leave OUT high | IN high, of six, 10 us ramps, code 3, VPP 9 V | 4 | 4 | 4 |  |  | tb_powerup | core extracted |
+
+A supply that drops out of its range and returns starts a new power-up. OUT is defined again from the first input edge after all three supplies are valid, so with IN held high through a VPP drop OUT returns low.
 
 ## Layout
 
@@ -470,5 +476,10 @@ Other open items in signoff/pending:
 | assembled_tops | the assembled layouts of weylift and weylift4, their own analog configurations with a function row on the whole extracted macro, and their LEF abstracts are not built |
 | review:wait_margin_slow_hot | the second channel's worst rising delay in the offset sweep is 55.1 ns at slow_hot, offset 1 ns (doc/wait.md, schematic), 4.9 ns inside the specification's 60 ns against the 5 ns margin aimed at. The wait is the rest of the first VGN2, 20.5 ns wide at slow_hot because it is the meter replica's discharge of its capacitor to the trip. A narrower VGN2 needs a smaller meter capacitor with more units in every leg, a redraw of the level-up stage |
 | ci_time | the clean-clone CI run took 41 minutes (2,479 s) against the 35 minutes aimed at. Its runs keep the eight cores busy with about 18,600 s of single-threaded simulation, a third of it weylift's 77 trimmed_part runs and nearly a third weylift4's runs. tb_powerup's runs were shortened from 120 to 70 us, and tb_glitch was not shortened, since its rows read each of its pulse widths 2 us after the pulse |
+| review:kick_capacitor_at_rest | after a long rest with IN low the diode holds the kick capacitor's middle plate at VSS, so the upper unit holds nearly VPP, beyond the kit's 5.0 V MIM rating, while mim_voltage and mim_voltage4 are taken from runs that start with the supplies ramped from zero (datasheet, Absolute maximum ratings) |
+| review:bbm_first_edge | the first falling edge after a long rest returns gp6 later than trimmed_part's edges, and its break-before-make falls below 2 ns at the slow corner with high supplies (datasheet, Timing) |
+| review:start_late_b_gate | the gates on start_late_b in the channel sequencer pass 5.5 V for a fraction of a nanosecond at its edges at typical and high VDDL, since its long-channel inverter swings past its rails (datasheet, Absolute maximum ratings) |
+| review:powerup_in_high | with IN high while VDDL rises the gate stress passes 5.4 V and M6's 5.5 V gate rating at higher codes or slower ramps than tb_powerup's, so IN must stay low during power-up (datasheet, Power-up) |
+| review:powerup_vddl_last | with IN low and VDDL rising last over 100 us or more, OUT can rise above 0.5 V until VDDL drives GN3 (datasheet, Power-up) |
 
 The plots are made by `python3 doc/plots.py` from the same weylift run, on the netlists that the run simulated, and the layout pictures by `make layout`.

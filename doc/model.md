@@ -1,6 +1,6 @@
 # Real-number model
 
-model/weylift.sv is a timed real-number model of the macro in SystemVerilog, written for Icarus Verilog (`iverilog -g2012`). It steps its own time finely through each edge and coarsely in between, and is meant for records too long for transistors, such as the energy record (doc/energy.md), and for the logic that drives the macro.
+model/weylift.sv is a timed real-number model of the macro in SystemVerilog, written for Icarus Verilog (`iverilog -g2012`). It steps its own time finely through each edge and coarsely in between, and is meant for records too long for transistors, such as the energy record (doc/energy.md), and for the logic that drives the macro. The parameter files are fitted at VPP 9 V, and model_gp6 judges the gp6 level against the transistors there only. At lower VPP the model's gp6 level departs from the transistors', so a trim emulated on the model at 7.5 V can pick a code one step lower.
 
 ## Ports
 
