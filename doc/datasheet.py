@@ -313,12 +313,14 @@ PULSES = [
     Item("tb_glitch", "glitch_shortfall_v", "gp6 above its trimmed level after a low pulse", "2 us after the pulse", "V"),
 ]
 
+POWERUP_RUN = "10 us ramps, code 3"
+
 POWERUP = [
-    Item("tb_powerup", "powerup_m6_on_ns", "Time the output PMOS gate drive exceeds 0.4 V", "IN low, worst of six orders, 10 us ramps, code 3", "ns"),
-    Item("tb_powerup", "powerup_out_glitch_v", "Highest OUT", "IN low, worst of six orders, 10 us ramps, code 3", "V"),
-    Item("tb_powerup", "powerup_stress_v", "Gate stress", "IN low and high, worst of six orders, 10 us ramps, code 3", "V"),
-    Item("tb_powerup", "powerup_low_ok", "Orders that leave OUT low", "IN low, of six, 10 us ramps, code 3", ""),
-    Item("tb_powerup", "powerup_high_ok", "Orders that leave OUT high", "IN high, of six, 10 us ramps, code 3", ""),
+    Item("tb_powerup", "powerup_m6_on_ns", "Time the output PMOS gate drive exceeds 0.4 V", "IN low, worst of six orders, " + POWERUP_RUN, "ns"),
+    Item("tb_powerup", "powerup_out_glitch_v", "Highest OUT", "IN low, worst of six orders, " + POWERUP_RUN, "V"),
+    Item("tb_powerup", "powerup_stress_v", "Gate stress", "IN low and high, worst of six orders, " + POWERUP_RUN, "V"),
+    Item("tb_powerup", "powerup_low_ok", "Orders that leave OUT low", "IN low, of six, " + POWERUP_RUN, ""),
+    Item("tb_powerup", "powerup_high_ok", "Orders that leave OUT high", "IN high, of six, " + POWERUP_RUN, ""),
 ]
 
 MISMATCH = [
