@@ -239,3 +239,7 @@ Review of the four-channel plan
      - The kick capacitor is two units in series, a cap_mim_m3_2 stacked on a cap_mim_m3_1, with a diode on the middle plate for its DC level. The meter capacitor moved into the pulse generator with its bottom plate on VDDL, so the restore to VDDL empties it and it holds at most VDDL less the trip. In runs that start with the supplies ramped from zero, the largest MIM voltage of the part is 3.64 V at fast and VPP 9 V (mim_voltage row, trimmed_part, CI run, core extracted), across C1, and 3.56 V in weylift4 (mim_voltage4 row). After a rest the diode holds the middle plate at VSS, so the kick capacitor's upper unit holds nearly VPP, beyond the kit's 5.0 V rating (failing). The meter capacitor holds at most 3.63 V, at fast_cold (tb_pulse in the crossings record, schematic).
 
 Findings 32 to 37 of the review of the drawn core concern the rings, the output pair's collector ring, the layout script's fixed coordinates and the meter's placement. They belong to the drawing of the remaining blocks and stay open in signoff/pending. The meter and its capacitor have left the level-up stage, which now covers 11,162 um² instead of 13,641 um² (`make layout`).
+
+Findings 38 and 39 of the review of the layout plan belong to the drawing of the remaining blocks, and findings 40 and 41 to the assembled tops. They stay open in signoff/pending under drawn_blocks and assembled_tops.
+
+Findings 42 to 47 of the review of power-up with slow supply ramps need a supply detector that holds every channel in its falling state, and the bench tb_powerup_ramp. Neither is built, so they stay open in signoff/pending under powerup_hold. Until then the datasheet's Power-up section requires IN low during power-up and states that a supply drop starts a new power-up, with OUT low after a VPP drop with IN held high, which is the statement that finding 46 asks for.

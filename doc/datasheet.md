@@ -472,14 +472,14 @@ Other open items in signoff/pending:
 |---|---|
 | review:gp6_step_movement | the gp6 step at code 3 moves by up to 0.776 V against the design review's 0.3 V aim (doc/gp6_step.md, schematic), up to 0.55 V of it through VDDL, and stays above the aim in three recorded attempts (doc/attempts/gp6_step_movement-1.md, -2.md, -3.md), since the VPP term alone is 0.30 to 0.34 V |
 | weylift4:spec:model_delay4 | the real-number model has one channel, so quad_model_check, which would compare a four-channel model with weylift4's transistors, is not built |
-| drawn_blocks | the translators, the dead-time block, the channel sequencer and the pulse generator are simulated from their schematics with estimated wire loads, and findings 32 to 37 of the design review (ring straps, the output pair's collector ring, derived coordinates, the meter's placement, GP6 over gp4, the meter capacitor's area) wait for their drawing |
-| assembled_tops | the assembled layouts of weylift and weylift4, their own analog configurations with a function row on the whole extracted macro, and their LEF abstracts are not built |
+| drawn_blocks | the translators, the dead-time block, the channel sequencer and the pulse generator are simulated from their schematics with estimated wire loads, and findings 32 to 37 of the design review (ring straps, the output pair's collector ring, derived coordinates, the meter's placement, GP6 over gp4, the meter capacitor's area) wait for their drawing, as do findings 38 and 39 (circuit faults that must still reach a drawn cell's simulation, ideal wire capacitors inside the leaves) |
+| assembled_tops | the assembled layouts of weylift and weylift4, their own analog configurations with a function row on the whole extracted macro, and their LEF abstracts are not built, and findings 40 and 41 of the design review (the tops' own configurations with their leaves and LEF check, the LEF's high-voltage keep-out) wait for them |
 | review:wait_margin_slow_hot | the second channel's worst rising delay in the offset sweep is 55.1 ns at slow_hot, offset 1 ns (doc/wait.md, schematic), 4.9 ns inside the specification's 60 ns against the 5 ns margin aimed at. The wait is the rest of the first VGN2, 20.5 ns wide at slow_hot because it is the meter replica's discharge of its capacitor to the trip. A narrower VGN2 needs a smaller meter capacitor with more units in every leg, a redraw of the level-up stage |
 | ci_time | the clean-clone CI run took 41 minutes (2,479 s) against the 35 minutes aimed at. Its runs keep the eight cores busy with about 18,600 s of single-threaded simulation, a third of it weylift's 77 trimmed_part runs and nearly a third weylift4's runs. tb_powerup's runs were shortened from 120 to 70 us, and tb_glitch was not shortened, since its rows read each of its pulse widths 2 us after the pulse |
 | review:kick_capacitor_at_rest | after a long rest with IN low the diode holds the kick capacitor's middle plate at VSS, so the upper unit holds nearly VPP, beyond the kit's 5.0 V MIM rating, while mim_voltage and mim_voltage4 are taken from runs that start with the supplies ramped from zero (datasheet, Absolute maximum ratings) |
 | review:bbm_first_edge | the first falling edge after a long rest returns gp6 later than trimmed_part's edges, and its break-before-make falls below 2 ns at the slow corner with high supplies (datasheet, Timing) |
 | review:start_late_b_gate | the gates on start_late_b in the channel sequencer pass 5.5 V for a fraction of a nanosecond at its edges at typical and high VDDL, since its long-channel inverter swings past its rails (datasheet, Absolute maximum ratings) |
-| review:powerup_in_high | with IN high while VDDL rises the gate stress passes 5.4 V and M6's 5.5 V gate rating at higher codes or slower ramps than tb_powerup's, so IN must stay low during power-up (datasheet, Power-up) |
+| powerup_hold | the supply detector that holds every channel in its falling state, and tb_powerup_ramp that would test it, are not built, so findings 42 to 47 of the design review stay open. With IN high while VDDL rises the gate stress passes 5.4 V and M6's 5.5 V gate rating at higher codes or slower ramps than tb_powerup's (finding 42). A fast VDDL drop can strand gp6 low and let M3 turn on against M6 on the return (43), losing VDD with IN high leaves OUT high (44), and the release delay and the detector's current are not set (45, 47). A VPP dip with IN high leaves M6 off until the next input edge, which the datasheet states until a refresh mode is built (46) |
 | review:powerup_vddl_last | with IN low and VDDL rising last over 100 us or more, OUT can rise above 0.5 V until VDDL drives GN3 (datasheet, Power-up) |
 
 The plots are made by `python3 doc/plots.py` from the same weylift run, on the netlists that the run simulated, and the layout pictures by `make layout`.
